@@ -1,0 +1,25 @@
+* loop: regulator loop gain, broken at the sense pin, code held at 128, at {rsens}
+* The sense pin is fed by 1 MH from the sensor's top (closed at DC, open at AC)
+* and by 1 F from the AC source, so the loop is cut with its loads in place.
+* Loop gain T = -v(top)/v(sense); pm_deg = 180 + phase(T) where |T| = 1.
+.include cells.inc
+.param vdd=3.3 vddd=1.2 vthr_v=1.74 rsens=1e5 code=128
+.include held.inc
+Rsl  top sx 1
+Lsv  sx sense 1e6
+Csv  sense ac 1
+Vac  ac 0 dc 0 ac 1
+.control
+op
+ac dec 20 1 10meg
+let t = -v(top)/v(sense)
+let tdb = db(t)
+let tph = 180/PI*cph(t)
+meas ac gm_db find tdb at=1
+meas ac ugf_hz when tdb=0
+meas ac ph_u find tph when tdb=0
+let pm_deg = 180 + ph_u
+let ugf_khz = ugf_hz/1000
+print pm_deg ugf_khz gm_db
+.endc
+.end

@@ -1,0 +1,66 @@
+* ota: the core (OTA with its trim array) open loop at code 128, loaded by the
+* follower (driving 100 kOhm and 10 pF of lead) and by the comparator.
+* DC servo: inn is fed by 1 MH from (out - (vthr_v - 1.0)) and by 1 F from the AC
+* source, so at DC the output sits at the threshold level and at AC the loop is open.
+* gain_db: |v(out)/v(inn)| at 10 uHz; gbw_khz: where it crosses 0 dB.
+* tau1_us: Cc open (cc_on = 0) and the follower held off, as in calibration:
+* time constant of the Miller node lb after a 0.3 mV step at inp (63 % point).
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/trimdac.spice
+.include ../cells/core.spice
+.include ../cells/follower.spice
+.include ../cells/comparator.spice
+.param vdd=3.3 vddd=1.2 vthr_v=1.74 ccon=1
+Vdd   vdds 0 {vdd}
+Rdd   vdds vdd 1
+Vddd  vddd 0 {vddd}
+Ibias vdd ibias 1u
+Ribias vdd ibias 1g
+XB ibias vbp vbn vbc vbt vbl vdd 0 bias
+* code 128 at vdd levels (after the level shifters), th on its run side
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vcc  cch  0 {ccon*vdd}
+Vccb cchb 0 {(1-ccon)*vdd}
+* reference 1.000 V behind 1 kOhm; a 0.3 mV step at 20 us for tau1 (tran only)
+Vrefs vrefs 0 pwl(0 1.0 20u 1.0 20.01u 1.0003)
+Rref  vrefs inp 1k
+XC inp inn out cch cchb lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbp vbn vbt vdd 0 core
+* servo
+Esv  sv 0 out 0 1
+Vsh  sv sv2 {vthr_v-1.0}
+Lsv  sv2 inn 1e6
+Csv  inn ac 1
+Vac  ac 0 dc 0 ac 1
+* loads: follower with its sensor, comparator in its reset phase
+XF out force cch cchb vbl vdd 0 follower
+Rforce force top 1
+Clead top 0 10p
+Rsens top 0 100k
+Vthrs vthrs 0 {vthr_v}
+Rthr  vthrs vthr 10k
+XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
+.control
+op
+ac dec 20 1e-5 1e6
+let a = v(out)/v(inn)
+let adb = db(a)
+meas ac gain_db find adb at=1e-5
+meas ac gbw_hz when adb=0
+let gbw_khz = gbw_hz/1000
+print gain_db gbw_khz
+alterparam ccon=0
+reset
+tran 0.1u 120u
+meas tran lb0 avg v(xc.lb) from=10u to=19u
+meas tran lb1 avg v(xc.lb) from=110u to=119u
+let lb63 = lb0 + 0.632*(lb1 - lb0)
+meas tran t63 when v(xc.lb)=lb63 cross=1
+let tau1_us = (t63 - 20u)*1e6
+print tau1_us
+.endc
+.end
