@@ -1,7 +1,8 @@
 * regulate: the whole regulator with its controller. Supplies ramp, reset
 * releases, en rises at 200 us and the controller calibrates (follower held off,
 * inputs tied); then the loop runs and the sensor steps 1 k, 10 k, 100 k, 1 M and
-* 10 MOhm, 1 ms each (1.5 ms for 10 M). Each error is |Vsens - 1.000 V|, the
+* 10 MOhm, each settled: 1 k until 2.5 ms (the follower starts from its held-off
+* gate and the OTA slews about 1.3 mV/us), the others 1 ms each, 10 M 1.5 ms. Each error is |Vsens - 1.000 V|, the
 * average over the last 50 us of its step; Vsens is the sensor's top node.
 .include cells.inc
 .include ctrl.inc
@@ -18,27 +19,27 @@ Roc4  oc0 oc4 1
 Roc5  oc0 oc5 1
 Roc6  oc0 oc6 1
 Roc7  oc0 oc7 1
-Vrctl rctl 0 pwl(0 1k 2m 1k 2.001m 10k 3m 10k 3.001m 100k 4m 100k 4.001m 1meg
-+ 5m 1meg 5.001m 10meg 6.5m 10meg)
+Vrctl rctl 0 pwl(0 1k 2.5m 1k 2.501m 10k 3.5m 10k 3.501m 100k 4.5m 100k 4.501m 1meg
++ 5.5m 1meg 5.501m 10meg 7m 10meg)
 .control
 save top en done d0 d1 d2 d3 d4 d5 d6 d7 vdd#branch xdut.out
-tran 0.1u 6.5m 0 2u
-meas tran v1k    avg v(top) from=1.95m to=2m
-meas tran v10k   avg v(top) from=2.95m to=3m
-meas tran v100k  avg v(top) from=3.95m to=4m
-meas tran v1meg  avg v(top) from=4.95m to=5m
-meas tran v10meg avg v(top) from=6.45m to=6.5m
-meas tran idd    avg i(Vdd) from=6.45m to=6.5m
+tran 0.1u 7m 0 2u
+meas tran v1k    avg v(top) from=2.45m to=2.5m
+meas tran v10k   avg v(top) from=3.45m to=3.5m
+meas tran v100k  avg v(top) from=4.45m to=4.5m
+meas tran v1meg  avg v(top) from=5.45m to=5.5m
+meas tran v10meg avg v(top) from=6.95m to=7m
+meas tran idd    avg i(Vdd) from=6.95m to=7m
 meas tran ten    when v(en)=0.5 rise=1
 meas tran tdone  when v(done)=0.5 rise=1
-meas tran q0 find v(d0) at=6.49m
-meas tran q1 find v(d1) at=6.49m
-meas tran q2 find v(d2) at=6.49m
-meas tran q3 find v(d3) at=6.49m
-meas tran q4 find v(d4) at=6.49m
-meas tran q5 find v(d5) at=6.49m
-meas tran q6 find v(d6) at=6.49m
-meas tran q7 find v(d7) at=6.49m
+meas tran q0 find v(d0) at=6.99m
+meas tran q1 find v(d1) at=6.99m
+meas tran q2 find v(d2) at=6.99m
+meas tran q3 find v(d3) at=6.99m
+meas tran q4 find v(d4) at=6.99m
+meas tran q5 find v(d5) at=6.99m
+meas tran q6 find v(d6) at=6.99m
+meas tran q7 find v(d7) at=6.99m
 let err_1k_mv    = abs(v1k - 1.0)*1000
 let err_10k_mv   = abs(v10k - 1.0)*1000
 let err_100k_mv  = abs(v100k - 1.0)*1000

@@ -52,4 +52,36 @@ XFT  tiehb lo vss vss sg13_hv_nmos w=1u l=0.5u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 p
 XFC  cch   lo vss vss sg13_hv_nmos w=1u l=0.5u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 XFF  folh  lo vss vss sg13_hv_nmos w=1u l=0.5u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 XFS  strh  lo vss vss sg13_hv_nmos w=1u l=0.5u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+* estimated wire loads of the schematic: each shifted control runs ~150 um
+* from its shifter to the core, the switches or the comparator (~20 fF a net);
+* the OTA output and the inverting input a little less
+Cwh0 h0 vss 20f
+Cwh0b h0b vss 20f
+Cwh1 h1 vss 20f
+Cwh1b h1b vss 20f
+Cwh2 h2 vss 20f
+Cwh2b h2b vss 20f
+Cwh3 h3 vss 20f
+Cwh3b h3b vss 20f
+Cwh4 h4 vss 20f
+Cwh4b h4b vss 20f
+Cwh5 h5 vss 20f
+Cwh5b h5b vss 20f
+Cwh6 h6 vss 20f
+Cwh6b h6b vss 20f
+Cwh7 h7 vss 20f
+Cwh7b h7b vss 20f
+Cwhh hh vss 20f
+Cwhhb hhb vss 20f
+Cwtieh tieh vss 20f
+Cwtiehb tiehb vss 20f
+Cwcch cch vss 20f
+Cwcchb cchb vss 20f
+Cwfolh folh vss 20f
+Cwfolhb folhb vss 20f
+Cwstrh strh vss 20f
+Cwstrhb strhb vss 20f
+Cwout out vss 30f
+Cwinn inn vss 10f
+Cwcmp cmp vss 10f
 .ends arostat

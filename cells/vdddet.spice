@@ -3,15 +3,16 @@
 * Stage 1 is a ratioed inverter whose input is vddd: the NMOS MNA (gate vddd)
 * against a weak pull-up made of one PMOS diode MPD and a very long PMOS MPL*
 * (gate vddd). Its trip sits where MNA's current equals the pull-up's, near
-* 0.75 V: the diode lowers the long PMOS's Vsg by one |Vtp|, which both cuts the
-* static current and makes the trip track |Vtp| - Vtn, so the process and
-* temperature shifts of the two device types largely cancel.
-* With vddd present, the pull-up's ~10 nA is the only static current.
+* 0.75 V: the diode lowers the long PMOS's Vsg by about one |Vtp|, which cuts the
+* static current and makes the trip follow |Vtp| - Vtn, so the process and
+* temperature shifts of the two device types largely cancel (trip 0.71 .. 0.77 V
+* against 0.74 .. 0.86 V for the long PMOS alone).
+* With vddd present, the pull-up's ~12 nA (at most, 3.6 V) is the only static current.
 .subckt vdddet vdd vddd vss lo
-* pull-up diode: W/L = 2, in weak inversion at ~10 nA, drops ~|Vtp| - 0.2 V
+* pull-up diode: W/L = 2, in weak inversion at the pull-up's few nA
 XMPD  pd  pd   vdd vdd sg13_hv_pmos w=2u l=1u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 * the long PMOS: 20 x 0.5u/50u in series (1 mm of channel) keeps the pull-up at
-* <= 12 nA with vdd = 3.6 V and vddd = 1.08 V (ff, 85 C); gates at vddd
+* ~12 nA with vdd = 3.6 V and vddd = 1.08 V (ff, 85 C); gates at vddd
 XMPL1  p1  vddd pd  vdd sg13_hv_pmos w=0.5u l=50u as=0.25e-12 ad=0.25e-12 ps=2e-6 pd=2e-6
 XMPL2  p2  vddd p1  vdd sg13_hv_pmos w=0.5u l=50u as=0.25e-12 ad=0.25e-12 ps=2e-6 pd=2e-6
 XMPL3  p3  vddd p2  vdd sg13_hv_pmos w=0.5u l=50u as=0.25e-12 ad=0.25e-12 ps=2e-6 pd=2e-6
@@ -35,9 +36,9 @@ XMPL20 x   vddd p19 vdd sg13_hv_pmos w=0.5u l=50u as=0.25e-12 ad=0.25e-12 ps=2e-
 * sensing NMOS: W/L = 1/160 puts the trip where the pull-up's current equals
 * MNA's at Vgs ~0.75 V (0.71 .. 0.77 V over tt, ss and ff at -40 .. 85 C)
 XMNA  x   vddd vss vss sg13_hv_nmos w=0.5u l=80u as=0.25e-12 ad=0.25e-12 ps=2e-6 pd=2e-6
-* stage 2, ratioed (NMOS W/L = 2 against PMOS W/L = 1/8): reads x as high from
-* ~0.8 V, so lo stays high while x, behind the slow 1 mm channel, lags vdd at
-* power-up; x's high level is vdd less a few 100 mV (the diode at leakage current)
+* stage 2, ratioed (NMOS W/L = 2 against PMOS W/L = 1/8): its trip is well below
+* vdd/2, so lo stays high while x, behind the slow 1 mm channel, lags vdd at
+* power-up; x's high level is vdd less ~0.2 V (the diode at leakage current)
 XMN2  y   x    vss vss sg13_hv_nmos w=2u   l=1u as=1e-12    ad=1e-12    ps=5e-6 pd=5e-6
 XMP2  y   x    vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.25e-12 ad=0.25e-12 ps=2e-6 pd=2e-6
 * stage 3, clean output inverter: drives a few W = 1u safe-state NMOS gates

@@ -75,7 +75,6 @@ meas tran iq_lo    avg  i(vddsa) from=135u to=139u
 meas tran vout_ramp_max  max v(outd)  from=0 to=140u
 meas tran voutb_ramp_max max v(outbe) from=0 to=140u
 meas tran out_safe1_end  find v(oute) at=139u
-let tdmax = vecmax(vector(4))
 let d = vector(6)
 let d[0] = tr_out
 let d[1] = tf_outb
@@ -84,36 +83,36 @@ let d[3] = tr_outb
 let d[4] = tr_out_b
 let d[5] = tf_out_b
 let tmax_ns = vecmax(d) * 1e9
-let iq_na = (abs(iq_hi) > abs(iq_lo) ? abs(iq_hi) : abs(iq_lo)) * 1e9
+let iq_na = (abs(iq_hi) gt abs(iq_lo) ? abs(iq_hi) : abs(iq_lo)) * 1e9
 echo "t_flip_max_ns = $&tmax_ns"
 echo "iq_static_na = $&iq_na"
 echo "out_ramp_max_v = $&vout_ramp_max"
 echo "outb_ramp_max_v = $&voutb_ramp_max"
-if tmax_ns < 200
+if tmax_ns lt 200
   let pass = pass + 1
 else
   let fail = fail + 1
-  echo "FAIL t_flip_max_ns >= 200"
+  echo "FAIL t_flip_max_ns at or above 200"
 end
-if (vout_hi > 0.95 * vdd_v) & (voutb_lo < 0.05 * vdd_v) & (vout_lo < 0.05 * vdd_v)
+if (vout_hi gt 0.95 * vdd_v) and (voutb_lo lt 0.05 * vdd_v) and (vout_lo lt 0.05 * vdd_v)
   let pass = pass + 1
 else
   let fail = fail + 1
   echo "FAIL output levels"
 end
-if lo_a < 0.1
+if lo_a lt 0.1
   let pass = pass + 1
 else
   let fail = fail + 1
   echo "FAIL lo not low with vddd present"
 end
-if (vout_ramp_max < 0.3) & (voutb_ramp_max < 0.3)
+if (vout_ramp_max lt 0.3) and (voutb_ramp_max lt 0.3)
   let pass = pass + 1
 else
   let fail = fail + 1
   echo "FAIL safe state during the vdd ramp"
 end
-if out_safe1_end > 0.95 * vdd_v
+if out_safe1_end gt 0.95 * vdd_v
   let pass = pass + 1
 else
   let fail = fail + 1

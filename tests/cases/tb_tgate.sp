@@ -47,17 +47,17 @@ let r1 = ron_1v0 / 1e3
 let rm = ron_max / 1e3
 echo "ron_1v0_kohm = $&r1"
 echo "ron_max_0v8_2v4_kohm = $&rm"
-if r1 < 50
+if r1 lt 50
   let pass = pass + 1
 else
   let fail = fail + 1
-  echo "FAIL ron_1v0_kohm >= 50"
+  echo "FAIL ron_1v0_kohm at or above 50"
 end
-if rm < 50
+if rm lt 50
   let pass = pass + 1
 else
   let fail = fail + 1
-  echo "FAIL ron_max_0v8_2v4_kohm >= 50"
+  echo "FAIL ron_max_0v8_2v4_kohm at or above 50"
 end
 * -- off leakage, both directions
 *    (each analysis opens a new plot: results are kept in variables)
@@ -79,11 +79,11 @@ let ileak_pa = ileak * 1e12
 let vk_uv = ileak * 1e3 * 1e6
 echo "ileak_off_pa = $&ileak_pa"
 echo "ileak_x_1k_uv = $&vk_uv"
-if vk_uv <= 1
+if vk_uv le 1
   let pass = pass + 1
 else
   let fail = fail + 1
-  echo "FAIL ileak_x_1k_uv > 1"
+  echo "FAIL ileak_x_1k_uv above 1"
 end
 * -- capacitance the gate adds to a node: on, both sides on that node (g, b
 *    floating but for 1 GOhm); off, one side (h). From the current at 1 MHz.
