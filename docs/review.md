@@ -16,5 +16,5 @@ README's results table for the values of the last run.
 | R6 | the block diagram contradicted the text | cells/arostat.spice: vref drives inp directly; tg_tie joins inn to vref; tg_run joins sense to inn; read against the README's diagram | built: the netlist's XCORE, XTIE and XRUN lines match the diagram |
 | R7 | the plan's numbers gave ~40 deg at 100 MOhm | `loop.pm_deg` at 1 k, 100 k and 10 MOhm at every corner and at 100 MOhm at tt (stretch) | built; crossover 2.3 to 3.8 kHz |
 | C1 | one row held on the extracted core where three rows need it | rows settled error, OTA gain and phase margin on the extracted core | not built yet: no layout (pending: core, C1) |
-| C2 | vdd_ok with no trip level let a slow ramp calibrate too early | cells/vddgood.spice: rises only above a trip (aimed at 2.75 V rising, 2.6 V falling at tt; to stay between the lowest supply where calibration works and 3.0 V at every corner) | the slow-ramp `powerup` bench with a 0.5 mV settled-error limit is not built yet (pending: powerup, C2) |
-| C3 | the held trim correction drifts with temperature | a seeded bench that holds the 27 C code through ovr at -40 and 85 C, limit 0.5 mV | still open: the trim current and the pair's tail both come from the fixed bias, so the correction grows as absolute temperature while the pair's threshold offset does not (pending: C3) |
+| C2 | vdd_ok with no trip level let a slow ramp calibrate too early | cells/vddgood.spice: rises only above a trip (aimed at 2.75 V rising, 2.6 V falling at tt; to stay between the lowest supply where calibration works and 3.0 V at every corner) | trip built: tests/cases/tb_vddgood.sp (run by make test) reads 2.752 to 2.753 V rising and 2.599 V falling at tt, ss_hot, ss_cold and ff_hot, and ok low while vdd is under 2.45 V on a 1 ms ramp. Not yet shown: the lowest supply where calibration works at each corner, and the slow-ramp `powerup` bench with a 0.5 mV settled-error limit (pending: powerup_bench, C2) |
+| C3 | the held trim correction drifts with temperature | a seeded bench that holds the 27 C code through ovr at -40 and 85 C, limit 0.5 mV | still open, and shown: a hand run (`signoff sim` of a scratch deck holding code 187, the 27 C code of mismatch sample 1 at tt, raw offset +9.0 mV, schematic) gave 0.011 mV at 27 C, 1.81 mV at -40 C and 1.77 mV at 85 C against 0.5 mV. The trim current and the pair's tail both come from the fixed bias, so the correction grows as absolute temperature while the pair's threshold offset does not. The seeded bench and the fix (a PTAT tail with a constant trim current, or a raw-offset budget) are pending (C3) |
