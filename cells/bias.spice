@@ -5,7 +5,7 @@
 *   vbn, vbc, vbl: an sg13_hv_nmos W=2u L=4u with its gate there sinks 100 nA
 *   vbp:          an sg13_hv_pmos W=2u L=4u with its gate there sources 100 nA
 *   vbt:          an sg13_hv_pmos W=1u L=144u (the trim DAC's unit) sources
-*                 I_lsb, about 123 pA at tt (buffered, see below)
+*                 I_lsb, about 140 pA at tt (buffered, see below)
 * Devices are long (L=4u) so that the mirrors hold their ratio in weak/moderate
 * inversion and over 3.0-3.6 V; every junction area is given (W x 0.4u drains).
 .subckt bias ibias vbp vbn vbc vbt vbl vdd vss
@@ -29,7 +29,8 @@ XN3  vbl   vbl   vss vss sg13_hv_nmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 
 * (7.9 nA into ~150 pF is 20 ms a volt: seen, see docs/design-notes.md), so:
 * - a reference diode XP4, W/L = 16u/9u = 256 x (1u/144u), which in weak
 *   inversion carries the current of 256 units at the same Vsg, fed with 31.5 nA
-*   (W/L 1/6.4 against the unit's 1/2) -> about 123 pA a unit;
+*   (W/L 1/6.4 against the unit's 1/2) -> aimed at 123 pA a unit; the trim bench
+*   reads a step of 175 uV at tt, i.e. 2 I_lsb / gm with gm 1.59 uS: ~140 pA
 * - a unity-gain buffer (NMOS pair, PMOS mirror, 1 uA tail) copies its gate
 *   voltage vbtr onto vbt and drives the DAC gates: slew 1 uA / 150 pF = 6.7 V/ms;
 *   the DAC's gate capacitance is the buffer's dominant pole.

@@ -1,7 +1,8 @@
 * follower: NMOS source follower that drives the sensor (force), with its
 * hold-off switch tg_fol from the OTA output, a pull-down that holds the gate off,
-* and a current limit: a 1:20000 sense device sharing gate and source pulls the
-* gate down when the follower carries more than about 2.5 mA.
+* and a current limit: a 1:20000 sense device sharing gate and source, sized to
+* pull the gate down above about 2.5 mA. The limit is a first cut by hand
+* calculation; its bench (short) is not built yet, so it is not yet simulated.
 .subckt follower in force fol_on fol_onb vbl vdd vss
 * tg_fol: hv transmission gate, OTA output -> gate (on while fol_on = 1)
 XTN  in  fol_on  g  vss sg13_hv_nmos w=2u l=0.5u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
@@ -9,7 +10,7 @@ XTP  in  fol_onb g  vdd sg13_hv_pmos w=4u l=0.5u as=1.6e-12 ad=1.6e-12 ps=8.8e-6
 * pull-down: holds the gate at vss while fol_on = 0, so the sensor sees 0 V
 XPD  g   fol_onb vss vss sg13_hv_nmos w=1u l=0.5u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 * follower: W/L = 400 (20 fingers of 10u x 0.5u) carries 1 mA at Vgs = 1.08 V
-* at ss, -40 C, 3.0 V with the body at vss (simulated; budget 1.3 V), so the
+* at ss, -40 C, 3.0 V with the body at vss (hand DC run; budget 1.3 V), so the
 * gate stays below 2.3 V at 1 mA.
 XMF  vdd g   force vss sg13_hv_nmos w=200u l=0.5u ng=20 as=44e-12 ad=40e-12 ps=240e-6 pd=220e-6
 * sense device: W/L = 0.02, 1/20000 of the follower: its current also flows

@@ -1,11 +1,12 @@
 * ota: two-stage Miller OTA, PMOS input pair, plain NMOS mirror load (la diode
 * side, lb output side), NMOS cascoded second stage, Miller capacitor Cc with a
 * nulling resistor Rz. During calibration (cc_on = 0) Cc is opened on both plates
-* and each plate is held near its run-time level (ca at la, cb at vhb ~ out).
+* and each plate is held near a run-time level (ca at vcas, cb at vhb ~ out).
 * Budgets (architecture section 2): Gm at lb ~1.5 uS (pair in weak inversion at
 * 60 nA a side), A1 <= 60 (short-L load sets the lb resistance to ~40 MOhm),
 * C1 <= 0.3 pF (stage 2 cascoded so its Cgd is not multiplied), crossover
-* Gm/(2 pi Cc) ~ 3 kHz with Cc ~ 80 pF, A2 >= 330.
+* Gm/(2 pi Cc) ~ 3 kHz with Cc ~ 88 pF, A2 >= 330. A hand op at tt gave
+* gm 1.59 uS and 33 MOhm at lb, so A1 ~ 52.
 * vbn is not used by this first cut (the cascode and hold levels come from vbp).
 * Polarity: inp up -> M1 less current into lb -> lb down -> out up.
 .subckt ota inp inn out la lb cc_on cc_onb vbp vbn vdd vss
