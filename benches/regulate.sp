@@ -2,8 +2,11 @@
 * releases, en rises at 200 us and the controller calibrates (follower held off,
 * inputs tied); then the loop runs and the sensor steps 1 k, 10 k, 100 k, 1 M and
 * 10 MOhm, each settled: 1 k until 2.5 ms (the follower starts from its held-off
-* gate and the OTA slews about 1.3 mV/us), the others 1 ms each, 10 M 1.5 ms. Each error is |Vsens - 1.000 V|, the
-* average over the last 50 us of its step; Vsens is the sensor's top node.
+* gate and the OTA slews about 1.3 mV/us), the others 1 ms each, 10 M 1.5 ms.
+* Each error is |Vsens - 1.000 V|, the average over the last 50 us of its step;
+* Vsens is the sensor's top node. iq_ua is the vdd supply's current at 10 MOhm
+* less the sensor's (the 1 uA bias input comes from vdd, so it is counted; the
+* logic supply vddd, which feeds only the buffers and shifter inputs, is not).
 .include cells.inc
 .include ctrl.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74
