@@ -7,7 +7,8 @@
 * (gate db) is the stronger -> la falls -> out = vddd.
 * The preamplifier isolates inp from the latch (kickback) and divides the
 * latch's offset by its gain (~6). Offset with the kit's mismatch models, 30
-* samples at tt: mean 0.3 mV, sigma 3.1 mV.
+* samples at tt: mean 0.3 mV, sigma 3.1 mV -- a hand run made before the
+* keep-alive sinks below were added, not repeated since (the limit is 150 mV).
 .subckt comparator inp inn clk clkb out vbc vdd vddd vss
 * ---- preamplifier, 1 uA plus 2 x 100 nA keep-alive
 * tail: 10 bias units (W=2u L=4u at vbc, 100 nA each) -> 1 uA
