@@ -54,7 +54,8 @@ listed in `signoff/pending`, which CI prints.
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`, whose
 last step is `signoff run signoff/arostat.toml`) on a clean clone, on
-2026-12-25, 929 s on 8 cores. All of them are from the **schematic**:
+2026-12-25, 929 s on 8 cores; a later run, after the benches' shared
+wiring moved into benches/dut.inc, gave the same table in 1165 s. All of them are from the **schematic**:
 nothing is drawn or extracted yet. "Where" names the corner, and the mismatch
 sample where there is one. The table is signoff's own (build/signoff/arostat/spec/table.md),
 copied here. The rows marked "not measured" are pending: their benches are
@@ -99,7 +100,7 @@ The verdict of that run was SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
 | target | what it does |
 |---|---|
-| `make test` | the test command, which CI (`.ci/run`) runs: builds the controller for d_cosim, runs its smoke test (tests/cases/ctrl_smoke.cir) and the blocks' test decks (tests/cases/tb_*.sp) at the four corners, then `signoff run signoff/arostat.toml`, whole. `.ci/run` took 929 s on 8 cores |
+| `make test` | the test command, which CI (`.ci/run`) runs: builds the controller for d_cosim, runs its smoke test (tests/cases/ctrl_smoke.cir) and the blocks' test decks (tests/cases/tb_*.sp) at the four corners, then `signoff run signoff/arostat.toml`, whole. `.ci/run` took 929 to 1165 s on 8 cores |
 | `make typ` | the whole regulator (bench regulate) on transistors at tt, 27 C |
 | `make corners` | regulate, ota, loop and trim at tt, ss_hot, ss_cold and ff_hot |
 | `make mc SEEDS=10` | regulate and offset over fixed mismatch seeds at tt |
