@@ -6,6 +6,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/bias.spice
+.include ../cells/tailgen.spice
 .include ../cells/ota.spice
 .include ../cells/trimdac.spice
 .include ../cells/core.spice

@@ -9,6 +9,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/bias.spice
+.include ../cells/tailgen.spice
 .include ../cells/ota.spice
 .include ../cells/trimdac.spice
 .include ../cells/core.spice
@@ -20,7 +21,8 @@ Rdd   vdds vdd 1
 Vddd  vddd 0 {vddd}
 Ibias vdd ibias 1u
 Ribias vdd ibias 1g
-XB ibias vbp vbn vbc vbt vbl vdd 0 bias
+XB ibias vbp vbn vbc vbt vbt vbl vdd 0 bias
+XTG vbtail vbcas vbp vdd 0 tailgen
 * code 128 at vdd levels (after the level shifters), th on its run side
 Vhi hi 0 {vdd}
 Vlo lo 0 0
@@ -29,7 +31,7 @@ Vccb cchb 0 {(1-ccon)*vdd}
 * reference 1.000 V behind 1 kOhm; a 0.3 mV step at 20 us for tau1 (tran only)
 Vrefs vrefs 0 pwl(0 1.0 20u 1.0 20.01u 1.0003)
 Rref  vrefs inp 1k
-XC inp inn out cch cchb lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbp vbn vbt vdd 0 core
+XC inp inn out cch cchb lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbtail vbcas vbt vdd 0 core
 * servo
 Esv  sv 0 out 0 1
 Vsh  sv sv2 {vthr_v-1.0}

@@ -9,10 +9,12 @@
 * cmp and vdd_ok leave at vddd levels.
 .subckt arostat vdd vss vddd vref vthr ibias force sense fol_on tie cc_on strobe th
 + t0 t1 t2 t3 t4 t5 t6 t7 cmp vdd_ok
-XBIAS ibias vbp vbn vbc vbt vbl vdd vss bias
+XBIAS ibias vbp vbn vbc vbt vbt vbl vdd vss bias
+* constant-gm bias of the OTA
+XTG   vbtail vbcas vbp vdd vss tailgen
 * the OTA with its trim array
 XCORE vref inn out cch cchb h0 h1 h2 h3 h4 h5 h6 h7 h0b h1b h2b h3b h4b h5b h6b h7b
-+ hh hhb vbp vbn vbt vdd vss core
++ hh hhb vbtail vbcas vbt vdd vss core
 XFOL  out force folh folhb vbl vdd vss follower
 * comparator: OTA output against vthr, strobed by the controller
 XCMP  out vthr strh strhb cmp vbc vdd vddd vss comparator

@@ -1,35 +1,15 @@
 // arostat_ctrl: power-up offset calibration controller of the arostat sensor bias.
 //
-// A successive-approximation search sets the 8-bit trim code that cancels the OTA
-// offset, then hands the loop back to the sensor: trim side (th), input tie (tie),
-// compensation (cc_on) and follower (fol_on) are switched one clock apart.
+// ovr and ovr_code are static straps, sampled once when the enable is seen;
+// they must be stable from before en rises.
 //
-// Timing, in clocks of clk (100 kHz). Edge 0 is the first rising edge at which the
-// FSM sees the synchronised enable (en and vdd_ok, each through two flops) high:
-// the third rising edge after the later of en and vdd_ok rises (the fourth if the
-// first flop resolves late). From edge 0:
-//   settle   edges 0..2      OTA open loop, inputs tied, follower off, trim 8'h80
-//   search   edges 2..2+8(W+1) per bit, MSB first: trial bit set, W clocks wait,
-//                            one clock strobe = 1, cmp sampled on the edge that
-//                            ends the strobe (keep bit if cmp = 1)
-//   restore  th 1 on the last decision edge, then tie 0, cc_on 1, fol_on 1,
-//            one edge apart
-//   run      done 1, code held
-// With W = 8 the last decision (and th) is edge 74 and done rises on edge 78.
+// cmp is not synchronised: it is sampled on the edge that ends the strobe, one
+// clock after the strobe rises, when the comparator has long decided and still
+// holds its output.
 //
-// ovr and ovr_code are static straps: they are sampled once, on edge 0, and must
-// be stable from before en rises. ovr = 1 then loads ovr_code with th = 1 on edge 0,
-// skips settle and search, and restores as above (done on edge 4).
-//
-// cmp is not synchronised: the comparator is valid 1 us after strobe rises, and is
-// sampled one clock (10 us) after strobe rises, on the same edge that ends the
-// strobe, so it is settled and still held when it is sampled.
-//
-// en or vdd_ok low (after its synchroniser) returns every output to the safe
-// state on the next edge (the third after the pin falls), from any state; rst_n
-// does so at once. Every output is a register. Reset release is safe without a
-// reset synchroniser: the synchronisers hold the FSM in the safe state for two
-// more edges, and no other register changes while they do.
+// Reset release needs no synchroniser of its own: the two-flop synchronisers
+// of en and vdd_ok hold the FSM in the safe state for two more edges, and no
+// other register changes while they do.
 module arostat_ctrl #(
     parameter int W = 8                 // clocks of settling after each trial bit
 ) (

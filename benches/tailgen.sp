@@ -1,0 +1,76 @@
+* tailgen: start-up of the OTA's constant-gm bias and the flatness of its Gm.
+* Two copies of bias, tailgen and the OTA they feed, each on its own supply:
+* one ramped from 0 in 10 us, the other in 10 ms. A probe unit (W=10u L=2u,
+* cascoded, as in the OTA's tail) reads the unit current of each.
+* start_fast_us, start_slow_us: from the ramp's start to 90 % of the final
+* unit current; i_fast_na, i_slow_na: the unit current 1 ms after each ramp.
+* gm_drift_pct: the largest change of the pair's Gm from 27 C over -40 to 85 C,
+* on a pair of the OTA's sizes on a tail of 8 units (operating points and AC).
+.include cells.inc
+.param vdd=3.3
+.subckt tgdut vdd vss probe
+Ibias vdd ibias 1u
+Ribias vdd ibias 1g
+XB ibias vbp vbn vbc vbt vbt vbl vdd vss bias
+XTG vbtail vbcas vbp vdd vss tailgen
+XO ref ref out la lb vss vdd vbtail vbcas vdd vss ota
+Vref ref vss 1.0
+Cl out vss 1p
+XP  pp  vbtail vdd vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
+XPC probe vbcas pp vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
+.ends tgdut
+Vf  vf 0 pwl(0 0 10u {vdd})
+Vs  vs 0 pwl(0 0 10m {vdd})
+XF vf 0 pf tgdut
+XS vs 0 ps tgdut
+Vpf pf 0 0.5
+Vps ps 0 0.5
+* Gm: one more copy on a steady supply, with the pair's drains held at 0.4 V
+Vg  vg 0 {vdd}
+Ibg vg ibg 1u
+XBG ibg gvbp gvbn gvbc gvbt gvbt gvbl vg 0 bias
+XTGG gvbtail gvbcas gvbp vg 0 tailgen
+XPT t    gvbtail vg vg sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
+XPTC cs  gvbcas  t  vg sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
+XM1 d1 inp cs cs sg13_hv_pmos w=40u l=2u ng=4 as=4e-12 ad=4e-12 ps=24e-6 pd=24e-6
+XM2 d2 inn cs cs sg13_hv_pmos w=40u l=2u ng=4 as=4e-12 ad=4e-12 ps=24e-6 pd=24e-6
+Vinp inp 0 1.0 ac 1
+Vinn inn 0 1.0
+Vd1 d1 0 0.4
+Vd2 d2 0 0.4
+.control
+tran 1u 11m 0 10u
+meas tran if_end find i(vpf) at=1.01m
+meas tran is_end find i(vps) at=11m
+let i90f = 0.9*if_end
+let i90s = 0.9*is_end
+meas tran tf when i(vpf)=i90f cross=1
+meas tran ts when i(vps)=i90s cross=1
+let start_fast_us = tf*1e6
+let start_slow_us = ts*1e6
+let i_fast_na = if_end*1e9
+let i_slow_na = is_end*1e9
+print start_fast_us start_slow_us i_fast_na i_slow_na
+* Gm of the pair: twice the AC current of one side
+option temp = 27
+ac lin 1 1 1
+let g27 = 2*abs(i(vd1))
+set gm27 = "$&g27"
+option temp = -40
+ac lin 1 1 1
+let gcold = 2*abs(i(vd1))
+set gmcold = "$&gcold"
+option temp = 85
+ac lin 1 1 1
+let ghot = 2*abs(i(vd1))
+set gmhot = "$&ghot"
+let dcold = abs($gmcold/$gm27 - 1)*100
+let dhot = abs($gmhot/$gm27 - 1)*100
+let dd = vector(2)
+let dd[0] = dcold
+let dd[1] = dhot
+let gm_drift_pct = vecmax(dd)
+let gm_us = $gm27*1e6
+print gm_us gm_drift_pct
+.endc
+.end
