@@ -11,7 +11,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot
 SEEDS    ?= 10
 JOBS     ?= $(shell nproc)
 
-.PHONY: all typ corners mc cal test ctrl_smoke cells_test cosim core lvs pex model calsweep flow datasheet clean
+.PHONY: all typ corners mc cal test ctrl_smoke cells_test meas_test cosim core lvs pex model calsweep flow datasheet clean
 
 all: test
 
@@ -40,6 +40,29 @@ build/tb/%.ok: tests/cases/%.sp $(wildcard cells/*.spice)
 	grep -E '^tb_' build/tb/$*.log
 	touch $@
 
+# The test decks of the benches' measurements (tests/cases/meas_*.sp), one ngspice
+# a deck in build/meas_test. A deck passes when it ends with
+# 'meas_<name>: N passed, 0 failed'. A deck named meas_<snippet>_bad* feeds a
+# garbled input and passes only when it fails as it should: ngspice exits non-zero
+# (or the deck counts a failure) after an 'Error: <snippet>.inc:' line.
+MEAS_DECKS := $(wildcard tests/cases/meas_*.sp)
+meas_test: $(MEAS_DECKS:tests/cases/%.sp=build/meas_test/%.ok)
+	@echo "meas_test: $(words $(MEAS_DECKS)) decks as expected"
+build/meas_test/%.ok: tests/cases/%.sp $(wildcard benches/meas/*.inc)
+	@mkdir -p build/meas_test && echo "set num_threads=1" > build/meas_test/.spiceinit
+	@rm -f $@; cd build/meas_test && $(NGSPICE) -b ../../$< > $*.log 2>&1; status=$$?; \
+	case $* in \
+	*_bad*) snippet=$$(echo $* | sed 's/^meas_//; s/_bad.*//'); \
+	  if grep -q "^Error: $$snippet\.inc:" $*.log && ! grep -qE "^$*: [0-9]+ passed, 0 failed" $*.log \
+	     && { [ $$status -ne 0 ] || grep -qE "^$*: [0-9]+ passed, [1-9][0-9]* failed" $*.log; }; \
+	  then echo "$*: failed as it should ($$(grep -m1 "^Error: $$snippet\.inc:" $*.log))"; \
+	  else echo "$*: did not fail as it should, see build/meas_test/$*.log"; exit 1; fi ;; \
+	*) if [ $$status -eq 0 ] && grep -qE "^$*: [0-9]+ passed, 0 failed$$" $*.log; \
+	  then grep "^$*:" $*.log; \
+	  else grep "^$*:\|^Error\|^FAIL" $*.log; echo "$*: failed (exit $$status), see build/meas_test/$*.log"; exit 1; fi ;; \
+	esac
+	@touch $@
+
 # The whole regulator on transistors at 27 C (tt), then at every corner, then
 # over fixed mismatch seeds at tt.
 typ: cosim
@@ -53,9 +76,10 @@ mc: cosim
 cal: cosim
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 -j $(JOBS) --out build/cal
 
-# The README's test command: the controller's smoke test, the blocks' test
-# decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
+# The README's test command: the controller's smoke test, the measurements' and
+# the blocks' test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
 test: cosim ctrl_smoke
+	$(MAKE) -j 4 meas_test
 	$(MAKE) -j 5 cells_test
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 

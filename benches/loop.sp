@@ -12,14 +12,9 @@ Vac  ac 0 dc 0 ac 1
 .control
 op
 ac dec 20 1 10meg
-let t = -v(top)/v(sense)
-let tdb = db(t)
-let tph = 180/PI*cph(t)
-meas ac gm_db find tdb at=1
-meas ac ugf_hz when tdb=0
-meas ac ph_u find tph when tdb=0
-let pm_deg = 180 + ph_u
-let ugf_khz = ugf_hz/1000
-print pm_deg ugf_khz gm_db
+let crossing_gain = -v(top)/v(sense)
+let crossing_at = 1
+set crossing_names = ( gm_db ugf_khz pm_deg )
 .endc
+.include meas/crossing.inc
 .end

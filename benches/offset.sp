@@ -24,21 +24,18 @@ Roc5  oc0 oc5 1
 Roc6  oc0 oc6 1
 Vrctl rctl 0 100k
 .control
-save top en done d0 d1 d2 d3 d4 d5 d6 d7 xdut.out
+save top en done d0 d1 d2 d3 d4 d5 d6 d7 vddd xdut.out
 tran 0.1u 4.2m 0 2u
-meas tran vb avg v(top) from=1.7m to=1.8m
-meas tran va avg v(top) from=4.1m to=4.2m
-meas tran q0 find v(d0) at=4.19m
-meas tran q1 find v(d1) at=4.19m
-meas tran q2 find v(d2) at=4.19m
-meas tran q3 find v(d3) at=4.19m
-meas tran q4 find v(d4) at=4.19m
-meas tran q5 find v(d5) at=4.19m
-meas tran q6 find v(d6) at=4.19m
-meas tran q7 find v(d7) at=4.19m
-let vos_before_uv = (vb - 1.0)*1e6
-let vos_after_uv = abs(va - 1.0)*1e6
-let code = (q0 gt 0.5) + 2*(q1 gt 0.5) + 4*(q2 gt 0.5) + 8*(q3 gt 0.5) + 16*(q4 gt 0.5) + 32*(q5 gt 0.5) + 64*(q6 gt 0.5) + 128*(q7 gt 0.5)
-print vos_before_uv vos_after_uv code
+let settled_signal = v(top)
+let settled_reference = 1.0
+let settled_scale = 1e6
+compose settled_from values 1.7m 4.1m
+compose settled_to values 1.8m 4.2m
+compose settled_signed values 1 0
+set settled_names = ( vos_before_uv vos_after_uv )
+set settled_worst = ( )
+let code_at = 4.19m
 .endc
+.include meas/settled.inc
+.include meas/code.inc
 .end

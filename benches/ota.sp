@@ -47,20 +47,20 @@ XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
 .control
 op
 ac dec 20 1e-5 1e6
-let a = v(out)/v(inn)
-let adb = db(a)
-meas ac gain_db find adb at=1e-5
-meas ac gbw_hz when adb=0
-let gbw_khz = gbw_hz/1000
-print gain_db gbw_khz
+* the gain to the inverting input, its sign turned
+let crossing_gain = -v(out)/v(inn)
+let crossing_at = 1e-5
+set crossing_names = ( gain_db gbw_khz )
+.endc
+.include meas/crossing.inc
+.control
 alterparam ccon=0
 reset
 tran 0.1u 120u
-meas tran lb0 avg v(xc.lb) from=10u to=19u
-meas tran lb1 avg v(xc.lb) from=110u to=119u
-let lb63 = lb0 + 0.632*(lb1 - lb0)
-meas tran t63 when v(xc.lb)=lb63 cross=1
-let tau1_us = (t63 - 20u)*1e6
-print tau1_us
+let tau_signal = v(xc.lb)
+let tau_step = 20u
+compose tau_before values 10u 19u
+compose tau_after values 110u 119u
 .endc
+.include meas/tau63.inc
 .end

@@ -25,39 +25,30 @@ Roc7  oc0 oc7 1
 Vrctl rctl 0 pwl(0 1k 2.5m 1k 2.501m 10k 3.5m 10k 3.501m 100k 4.5m 100k 4.501m 1meg
 + 5.5m 1meg 5.501m 10meg 7m 10meg)
 .control
-save top en done d0 d1 d2 d3 d4 d5 d6 d7 vdd#branch xdut.out
+save top en done d0 d1 d2 d3 d4 d5 d6 d7 vddd rctl vdd#branch xdut.out
 tran 0.1u 7m 0 2u
-meas tran v1k    avg v(top) from=2.45m to=2.5m
-meas tran v10k   avg v(top) from=3.45m to=3.5m
-meas tran v100k  avg v(top) from=4.45m to=4.5m
-meas tran v1meg  avg v(top) from=5.45m to=5.5m
-meas tran v10meg avg v(top) from=6.95m to=7m
-meas tran idd    avg i(Vdd) from=6.95m to=7m
-meas tran ten    when v(en)=0.5 rise=1
-meas tran tdone  when v(done)=0.5 rise=1
-meas tran q0 find v(d0) at=6.99m
-meas tran q1 find v(d1) at=6.99m
-meas tran q2 find v(d2) at=6.99m
-meas tran q3 find v(d3) at=6.99m
-meas tran q4 find v(d4) at=6.99m
-meas tran q5 find v(d5) at=6.99m
-meas tran q6 find v(d6) at=6.99m
-meas tran q7 find v(d7) at=6.99m
-let err_1k_mv    = abs(v1k - 1.0)*1000
-let err_10k_mv   = abs(v10k - 1.0)*1000
-let err_100k_mv  = abs(v100k - 1.0)*1000
-let err_1meg_mv  = abs(v1meg - 1.0)*1000
-let err_10meg_mv = abs(v10meg - 1.0)*1000
-let errs = vector(5)
-let errs[0] = err_1k_mv
-let errs[1] = err_10k_mv
-let errs[2] = err_100k_mv
-let errs[3] = err_1meg_mv
-let errs[4] = err_10meg_mv
-let err_max_mv = vecmax(errs)
-let cal_us = (tdone - ten)*1e6
-let iq_ua = (-idd - v10meg/10meg)*1e6
-let code = (q0 gt 0.5) + 2*(q1 gt 0.5) + 4*(q2 gt 0.5) + 8*(q3 gt 0.5) + 16*(q4 gt 0.5) + 32*(q5 gt 0.5) + 64*(q6 gt 0.5) + 128*(q7 gt 0.5)
-print err_1k_mv err_10k_mv err_100k_mv err_1meg_mv err_10meg_mv err_max_mv cal_us iq_ua code
+
+* settled errors, the last 50 us of each step
+let settled_signal = v(top)
+let settled_reference = 1.0
+let settled_scale = 1000
+compose settled_from values 2.45m 3.45m 4.45m 5.45m 6.95m
+compose settled_to values 2.5m 3.5m 4.5m 5.5m 7m
+let settled_signed = vector(5)*0
+set settled_names = ( err_1k_mv err_10k_mv err_100k_mv err_1meg_mv err_10meg_mv )
+set settled_worst = err_max_mv
+
+* calibration time, quiescent current and code
+let delay_start = v(en)
+let delay_end = v(done)
+let delay_level = 0.5
+let supply_current = -i(Vdd)
+let supply_load = v(top)/v(rctl)
+compose supply_window values 6.95m 7m
+let code_at = 6.99m
 .endc
+.include meas/settled.inc
+.include meas/delay.inc
+.include meas/supply.inc
+.include meas/code.inc
 .end

@@ -21,8 +21,14 @@ Vrctl rctl 0 100meg
 .control
 save top en done xdut.out
 tran 0.1u 5m 0 2u
-meas tran vs avg v(top) from=4.9m to=5m
-let err_mv = abs(vs - 1.0)*1000
-print err_mv
+let settled_signal = v(top)
+let settled_reference = 1.0
+let settled_scale = 1000
+compose settled_from values 4.9m
+compose settled_to values 5m
+let settled_signed = 0
+set settled_names = ( err_mv )
+set settled_worst = ( )
 .endc
+.include meas/settled.inc
 .end

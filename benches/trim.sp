@@ -12,15 +12,21 @@ Rsl  top sense 1
 alterparam code=0
 reset
 op
+let span_out = v(top)
+let span_code = 0
+set span_low = $curplot
 alterparam code=128
 reset
 op
+let span_out = v(top)
+let span_code = 128
+set span_mid = $curplot
 alterparam code=255
 reset
 op
-let span_lo_mv = (op1.top - op2.top)*1000
-let span_hi_mv = (op2.top - op3.top)*1000
-let lsb_uv = (op1.top - op3.top)/255*1e6
-print span_lo_mv span_hi_mv lsb_uv
+let span_out = v(top)
+let span_code = 255
+set span_high = $curplot
 .endc
+.include meas/span.inc
 .end

@@ -1,0 +1,16 @@
+* meas_settled_bad_window: must fail, a window beyond the end of the data
+Vs s 0 1.002
+Rs s 0 1k
+.control
+tran 1u 1m
+let settled_signal = v(s)
+let settled_reference = 1.0
+let settled_scale = 1e3
+compose settled_from values 0.5m 1.5m
+compose settled_to values 0.9m 1.9m
+let settled_signed = vector(2)*0
+set settled_names = ( first_mv second_mv )
+set settled_worst = worst_mv
+.endc
+.include ../../benches/meas/settled.inc
+.end
