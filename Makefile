@@ -47,6 +47,7 @@ build/tb/%.ok: tests/cases/%.sp $(wildcard cells/*.spice)
 # (or the deck counts a failure) after an 'Error: <snippet>.inc:' line.
 MEAS_DECKS := $(wildcard tests/cases/meas_*.sp)
 meas_test: $(MEAS_DECKS:tests/cases/%.sp=build/meas_test/%.ok)
+	@[ -n "$(MEAS_DECKS)" ] || { echo "meas_test: no deck under tests/cases" >&2; exit 1; }
 	@echo "meas_test: $(words $(MEAS_DECKS)) decks as expected"
 build/meas_test/%.ok: tests/cases/%.sp $(wildcard benches/meas/*.inc)
 	@mkdir -p build/meas_test && echo "set num_threads=1" > build/meas_test/.spiceinit
@@ -79,7 +80,7 @@ cal: cosim
 # The README's test command: the controller's smoke test, the measurements' and
 # the blocks' test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
 test: cosim ctrl_smoke
-	$(MAKE) -j 4 meas_test
+	$(MAKE) -j 2 meas_test
 	$(MAKE) -j 5 cells_test
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
