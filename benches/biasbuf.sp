@@ -10,12 +10,13 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 1g
 XB ibias vbp vbn vbc vbt vbtf vbl vdd 0 bias
 * the DAC at code 128 (vdd levels after the shifters), its outputs at la and
-* lb's level through the OTA's load, modelled by two sources
+* lb's (and stage 2's) level, modelled by sources
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vla la 0 0.45
 Vlb lb 0 0.45
-XD la lb lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbt vdd 0 trimdac
+Vs2 s2 0 0.45
+XD la lb s2 lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbt vdd 0 trimdac
 * gate line wiring across the array
 Cwvbt vbt 0 100f
 Lsv  vbt vbtf 1e6
@@ -24,14 +25,9 @@ Vac  ac 0 dc 0 ac 1
 .control
 op
 ac dec 20 1 100meg
-let t = -v(vbt)/v(vbtf)
-let tdb = db(t)
-let tph = 180/PI*cph(t)
-meas ac gain_db find tdb at=1
-meas ac ugf_hz when tdb=0
-meas ac ph_u find tph when tdb=0
-let pm_deg = 180 + ph_u
-let ugf_khz = ugf_hz/1000
-print pm_deg ugf_khz gain_db
+let crossing_gain = -v(vbt)/v(vbtf)
+let crossing_at = 1
+set crossing_names = ( gain_db ugf_khz pm_deg )
 .endc
+.include meas/crossing.inc
 .end

@@ -56,6 +56,8 @@ Rforce force top 1
 Clead top 0 10p
 Rsens top 0 100k
 Rsl top sense 1
+* the loop's own level, as a first guess for each operating point
+.nodeset v(top)=1.0 v(out)={vthr_v} v(inn)=1.0
 .control
 alter vdd dc = 3.3
 option temp = -40

@@ -13,7 +13,7 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 1g
 XB ibias vbp vbn vbc vbt vbt vbl vdd vss bias
 XTG vbtail vbcas vbp vdd vss tailgen
-XO ref ref out la lb vss vdd vbtail vbcas vdd vss ota
+XO ref ref out la lb n5 vss vdd vbtail vbcas vdd vss ota
 Vref ref vss 1.0
 Cl out vss 1p
 XP  pp  vbtail vdd vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6

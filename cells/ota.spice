@@ -7,7 +7,7 @@
 * Stage 2's input device runs at the load mirror's current density and at its
 * Vds, so lb rests at la's level and no systematic offset is left to drift.
 * Polarity: inp up -> M1 less current into lb -> lb down -> out up.
-.subckt ota inp inn out la lb cc_on cc_onb vbtail vbcas vdd vss
+.subckt ota inp inn out la lb n5 cc_on cc_onb vbtail vbcas vdd vss
 * tail: 8 units (120 nA), cascoded against the supply
 XMT  t    vbtail vdd vdd sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 XMTC tail vbcas  t   vdd sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
@@ -19,29 +19,31 @@ XM2  la  inn tail tail sg13_hv_pmos w=40u l=2u ng=4 as=4e-12 ad=4e-12 ps=24e-6 p
 * short; WL = 24 um2 each (sigma 1.4 mV, trimmed)
 XM3  la  la  s3  vss sg13_hv_nmos w=40u l=0.45u ng=4 as=4e-12 ad=4e-12 ps=24e-6 pd=24e-6
 XM4  lb  la  s4  vss sg13_hv_nmos w=40u l=0.45u ng=4 as=4e-12 ad=4e-12 ps=24e-6 pd=24e-6
-XR3  s3  vss vss rppd w=0.5u l=550u
-XR4  s4  vss vss rppd w=0.5u l=550u
+XR3  s3  vss vss rppd w=0.5u l=1100u
+XR4  s4  vss vss rppd w=0.5u l=1100u
 * stage 2: twice a load device at twice its current (120 nA), so the same Vgs;
 * cascode M6 keeps M5's Cgd off lb while Cc is open and holds M5's Vds at la's
-XM5  n5  lb  vss vss sg13_hv_nmos w=48u l=0.45u ng=6 as=5e-12 ad=5e-12 ps=30e-6 pd=30e-6
-XM6  out vcas n5 vss sg13_hv_nmos w=48u l=0.45u ng=6 as=5e-12 ad=5e-12 ps=30e-6 pd=30e-6
+XM5  n5  lb  s5  vss sg13_hv_nmos w=80u l=0.45u ng=8 as=8e-12 ad=8e-12 ps=48e-6 pd=48e-6
+XR5  s5  vss vss rppd w=0.5u l=550u
+XM6  out vcas n5 vss sg13_hv_nmos w=80u l=0.45u ng=8 as=8e-12 ad=8e-12 ps=48e-6 pd=48e-6
 * stage 2 load: 8 units (120 nA), cascoded for A2
 XM7  p7  vbtail vdd vdd sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 XM7C out vbcas  p7  vdd sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 * replica of stage 2 at one unit (15 nA) and the load's density: vcas = two
 * Vgs, so n5 sits at one Vgs (la's level); a long diode above gives the hold
 * level vhb ~ 1.7 V, near the output's level in calibration (vthr)
-XMH  vhb vbtail vdd vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
+XMH  vhb vbtail vdd vdd sg13_hv_pmos w=10u l=2u m=4 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 XMHL vhb vhb  vcas vss sg13_hv_nmos w=1u l=20u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=3e-6
-XMHA vcas vcas vr  vss sg13_hv_nmos w=6u l=0.45u as=1e-12 ad=1e-12 ps=6e-6 pd=6e-6
-XMHB vr  vr   vss vss sg13_hv_nmos w=6u l=0.45u as=1e-12 ad=1e-12 ps=6e-6 pd=6e-6
+XMHA vcas vcas vr  vss sg13_hv_nmos w=40u l=0.45u ng=4 as=4e-12 ad=4e-12 ps=24e-6 pd=24e-6
+XMHB vr  vr   sr  vss sg13_hv_nmos w=40u l=0.45u ng=4 as=4e-12 ad=4e-12 ps=24e-6 pd=24e-6
+XRH  sr  vss vss rppd w=0.5u l=1100u
 * compensation: lb -[SA]- ra -[Rz]- ca =[Cc]= cb -[SB]- out
 * Cc: 12 MIM units of 70u x 70u (about 7.4 pF each) = ~88 pF, crossover
 * Gm / (2 pi Cc) ~ 3 kHz
 XCC  ca cb cap_cmim w=70u l=70u m=12
 * Rz: rppd like tailgen's resistor, so Rz gm5 holds over process and temperature;
 * 0.5u x 400u = 800 squares x 260 = ~210 kOhm ... see sizing in the notes
-XRZ  ra ca vss rppd w=0.5u l=50u b=15
+XRZ  ra ca vss rppd w=0.5u l=50u b=31
 * plate switches: SA NMOS (lb ~ 0.4 V, gate at vdd: fully on); SB transmission
 * gate (out swings 0.3 .. 2.7 V)
 XSA  lb  cc_on  ra  vss sg13_hv_nmos w=1u l=0.5u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6

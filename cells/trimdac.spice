@@ -11,7 +11,7 @@
 * bits are separate instances, so they mismatch independently.
 * Steering switches: hv PMOS W=0.5u L=0.5u (small, so little charge and
 * capacitance on la/lb), gate tkb -> to lb when tk = 1, gate tk -> to la when 0.
-.subckt trimdac la lb t0 t1 t2 t3 t4 t5 t6 t7 t0b t1b t2b t3b t4b t5b t6b t7b th thb vbt vdd vss
+.subckt trimdac la lb s2 t0 t1 t2 t3 t4 t5 t6 t7 t0b t1b t2b t3b t4b t5b t6b t7b th thb vbt vdd vss
 XS0 n0 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=1   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 XS1 n1 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=2   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 XS2 n2 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=4   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
@@ -41,4 +41,10 @@ XB7 lb t7b n7 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=
 XA7 la t7  n7 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XBH lb thb nh vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XAH la th  nh vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
+* stage 2's share: the DAC's 256 units add about 31 nA to the two load devices
+* at mid code, a current that does not scale with temperature as the pair's
+* does; the same current, by a copy of 256 units' W/L (16 of W=1u L=9u), is
+* added to stage 2's input device (at s2) so that its current density stays
+* the loads' and lb stays at la's level over temperature
+XSC s2 vbt vdd vdd sg13_hv_pmos w=1u l=9u m=16 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 .ends trimdac
