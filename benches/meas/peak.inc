@@ -32,6 +32,11 @@ end
 if (peak_named eq 1) and (peak_tlen gt 1) and (peak_len eq peak_tlen) and (peak_nfrom eq 1) and (peak_nto eq 1)
   let peak_t0 = time[0]
   let peak_t1 = time[peak_tlen - 1]
+
+  * an end given as the run's stop time may lie a rounding error past the last sample
+  if (peak_hi gt peak_t1) and (peak_hi - peak_t1 le 1e-6*(peak_t1 - peak_t0))
+    let peak_hi = peak_t1
+  end
   if (peak_lo ge peak_t0) and (peak_lo lt peak_hi) and (peak_hi le peak_t1)
     * interpolated ends: k is the last sample before each end
     let peak_k = floor(mean(time le peak_lo)*peak_tlen + 0.5) - 1

@@ -33,6 +33,11 @@ end
 if (ripple_named eq 1) and (ripple_tlen gt 1) and (ripple_len eq ripple_tlen) and (ripple_nfrom eq 1) and (ripple_nto eq 1)
   let ripple_t0 = time[0]
   let ripple_t1 = time[ripple_tlen - 1]
+
+  * an end given as the run's stop time may lie a rounding error past the last sample
+  if (ripple_hi gt ripple_t1) and (ripple_hi - ripple_t1 le 1e-6*(ripple_t1 - ripple_t0))
+    let ripple_hi = ripple_t1
+  end
   if (ripple_lo ge ripple_t0) and (ripple_lo lt ripple_hi) and (ripple_hi le ripple_t1)
     * interpolated ends: k is the last sample before each end
     let ripple_k = floor(mean(time le ripple_lo)*ripple_tlen + 0.5) - 1

@@ -101,6 +101,22 @@ else
   echo "FAIL negative waveform: $&peak_value, expected -0.3"
 end
 
+* a window that ends at the run's stop time
+let peak_value = -999
+let peak_wave = v(b)
+let peak_from = 1.5m
+let peak_to = 3m
+set peak_name = peak_b_end
+.endc
+.include ../../benches/meas/peak.inc
+.control
+if (peak_ok eq 1) and (abs(peak_value - 1) le 1e-6)
+  let pass = pass + 1
+else
+  let fail = fail + 1
+  echo "FAIL window to the stop time: $&peak_value, expected 1"
+end
+
 * inputs are used once: a second include with none set gives no figure
 let peak_value = -999
 .endc

@@ -119,6 +119,22 @@ else
   echo "FAIL negative waveform: $&ripple_value, expected 0.2"
 end
 
+* a window that ends at the run's stop time
+let ripple_value = -999
+let ripple_wave = v(b)
+let ripple_from = 1.5m
+let ripple_to = 3m
+set ripple_name = ripple_b_end
+.endc
+.include ../../benches/meas/ripple.inc
+.control
+if (ripple_ok eq 1) and (abs(ripple_value - 0.5) le 1e-6)
+  let pass = pass + 1
+else
+  let fail = fail + 1
+  echo "FAIL window to the stop time: $&ripple_value, expected 0.5"
+end
+
 * inputs are used once: a second include with none set gives no figure
 let ripple_value = -999
 .endc
