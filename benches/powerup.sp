@@ -12,15 +12,16 @@
 *   sens_peak_v  largest sensor voltage over the whole run
 *   done_ok      1 when done has risen and is still high at the end
 *   err_mv       |Vsens - 1.000 V| averaged over the last 50 us, at least
-*                1.2 ms after done
-*   code         the code held at the end
+*                0.8 ms after done (at tt the sensor was within 0.05 mV of its
+*                settled level 0.48 ms after done)
+*   code         the code held 10 us before the end
 .include cells.inc
 .include ctrl.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74 seq=1
 .param tdd={seq == 2 ? 1m : 0.1u} tdd1={seq == 3 ? 3m : tdd + 100u}
 .param vdd1={seq == 3 ? 3.0 : vdd} tdd2={seq == 3 ? 3.6m : tdd1 + 100u}
 .param tddd={seq == 1 ? 1m : 0.1u}
-.param tend={seq == 3 ? 5.2m : 3.6m}
+.param tend={seq == 3 ? 4.6m : 3.0m}
 .csparam tend={tend} vddh={vddd/2}
 
 * supplies behind 1 Ohm
@@ -76,29 +77,29 @@ set peak_name = sens_peak_v
 .control
 let tdone = -1
 let vend = 0
+let tlast = tend - 10u
 meas tran tdone when v(done)=$&vddh rise=1
-meas tran vend find v(done) at=$&tend
+meas tran vend find v(done) at=$&tlast
 let done_ok = (tdone gt 0) and (vend gt vddh)
 print done_ok
-if (tdone gt 0) and (tdone lt tend - 1.25m)
+if (tdone gt 0) and (tdone lt tend - 0.85m)
   let tmeas = tend - 50u
   meas tran vs avg v(top) from=$&tmeas to=$&tend
   let err_mv = abs(vs - 1.0)*1000
   print err_mv
 else
-  echo "powerup: done did not rise 1.25 ms before the end, no settled error"
+  echo "powerup: done did not rise 0.85 ms before the end, no settled error"
 end
-meas tran q0 find v(d0) at=$&tend
-meas tran q1 find v(d1) at=$&tend
-meas tran q2 find v(d2) at=$&tend
-meas tran q3 find v(d3) at=$&tend
-meas tran q4 find v(d4) at=$&tend
-meas tran q5 find v(d5) at=$&tend
-meas tran q6 find v(d6) at=$&tend
-meas tran q7 find v(d7) at=$&tend
+meas tran q0 find v(d0) at=$&tlast
+meas tran q1 find v(d1) at=$&tlast
+meas tran q2 find v(d2) at=$&tlast
+meas tran q3 find v(d3) at=$&tlast
+meas tran q4 find v(d4) at=$&tlast
+meas tran q5 find v(d5) at=$&tlast
+meas tran q6 find v(d6) at=$&tlast
+meas tran q7 find v(d7) at=$&tlast
 let code = (q0 gt vddh) + 2*(q1 gt vddh) + 4*(q2 gt vddh) + 8*(q3 gt vddh) + 16*(q4 gt vddh) + 32*(q5 gt vddh) + 64*(q6 gt vddh) + 128*(q7 gt vddh)
 let done_ms = tdone*1000
 print code done_ms
-write powerup.raw
 .endc
 .end
