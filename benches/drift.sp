@@ -64,23 +64,23 @@ option temp = -40
 .endc
 .include meas/search.inc
 .control
-set code_cold = $found
-set e_cold = $found_uv
-set ok_cold = $searchok
+set code_cold = {$found}
+set e_cold = {$found_uv}
+set ok_cold = {$searchok}
 option temp = 27
 .endc
 .include meas/search.inc
 .control
-set code_mid = $found
-set e_mid = $found_uv
-set ok_mid = $searchok
+set code_mid = {$found}
+set e_mid = {$found_uv}
+set ok_mid = {$searchok}
 option temp = 85
 .endc
 .include meas/search.inc
 .control
-set code_hot = $found
-set e_hot = $found_uv
-set ok_hot = $searchok
+set code_hot = {$found}
+set e_hot = {$found_uv}
+set ok_hot = {$searchok}
 .endc
 .include meas/drift.inc
 .end
