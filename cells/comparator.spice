@@ -24,7 +24,7 @@ XMP4 db   db   vdd  vdd sg13_hv_pmos w=1u l=8u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=
 * keep-alive sinks: one bias unit (100 nA) on each load, so that neither diode
 * is ever cut off when the inputs are far apart (inp railed during the search).
 * Without them the starved side floated, was kicked above vdd by the latch's
-* precharge and held there, and the simulator lost the node (docs/design-notes.md)
+* precharge and held there, and the simulator lost the node (doc/design-notes.md)
 XMK1 da   vbc  vss  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 XMK2 db   vbc  vss  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 * ---- StrongARM latch on vdd

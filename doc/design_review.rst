@@ -1,0 +1,120 @@
+Design review table
+===================
+
+Each fault found in the plan of arostat, with its severity, the fix or the
+reason for none, and the bench, test or run that covers it. Figures are from
+the schematic; the README's results table gives the last sign-off run's
+values. "Pending" means the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The search strobed before the open-loop OTA settled, so bits after a
+       sign change were decided on the last trial's excursion.
+     - Serious
+     - Plain mirror load, cascoded stage 2 (its Cgd kept off lb), Cc opened
+       on both plates; W = 8 clocks a bit. tau1 is 9.8 to 10.5 us at every
+       corner, against 12 us.
+     - Row ota_tau1 at every corner; offset over 10 seeds at tt and ss_cold;
+       regulate over 10 seeds. The model's share is pending (model).
+   * - R2
+     - The search truncated, and the step grew with temperature, so the
+       residual passed 150 uV.
+     - Serious
+     - Half cell on the search side, flipped at restore (rounding search).
+       The step is now set by a resistor, not temperature: 138 to 175 uV over
+       the corners.
+     - Row trim_lsb at every corner; residual_offset over 10 seeds at tt and
+       ss_cold; meas_search and meas_span test decks.
+   * - R3
+     - The OTA's gain budget at ss_hot equalled its limit.
+     - Moderate
+     - A1 near 60 with A2 well above 330: about 107 dB at every corner.
+     - Rows ota_gain (ss_hot) and ota_gain_budget (every corner).
+   * - R4
+     - Power-up in either supply order left wrong states (fol_on with tie,
+       a search against a dead comparator).
+     - Serious
+     - Shifters forced safe while vddd is absent (vdddet), vdd_ok into the
+       controller, controller outputs through sg13g2_buf_1 on vddd.
+     - Bench powerup (vddd 1 ms late, vdd 1 ms late), rows at every corner.
+   * - R5
+     - A shorted sensor drew tens of mA and was released into 2 to 3 V.
+     - Serious
+     - 1:N current limit in the follower, held at 1.85 to 2.74 mA. For about
+       0.2 us at the onset of a hard short the follower still passes up to
+       28 mA (pending).
+     - Bench short at 1 kOhm: rows on the held current, ripple, release
+       peak and settled error (met); the onset peak row is pending.
+   * - R6
+     - The block diagram drew vref into inn and tg_tie into inp.
+     - Minor
+     - Redrawn; cells/arostat.spice wires vref to inp, tg_tie from vref to
+       inn, tg_run from sense to inn.
+     - The netlist read against the README's diagram.
+   * - R7
+     - The plan's numbers gave about 40 degrees at 100 MOhm.
+     - Moderate
+     - Follower pole counted with gm + gmb, crossover at 3 kHz at tt.
+     - Row phase_margin at every corner, stretch row at 100 MOhm.
+   * - C1
+     - Settled error, gain and phase margin were held only on the
+       schematic, where the trim array's wiring is an estimate.
+     - Serious
+     - None yet: the core is not drawn.
+     - Pending (C1, core_layout).
+   * - C2
+     - vdd_ok had no trip level, so a slow vdd ramp could calibrate too
+       early and hold a wrong code with done high.
+     - Serious
+     - vddgood trips at about 2.75 V rising, 2.60 V falling. Calibration at
+       a held vdd still matched the normal run down to 2.0 V at every corner
+       (on the circuit before the constant-gm bias; not repeated since).
+     - Bench powerup, slow ramp (3 ms to 3.0 V) with the settled-error row;
+       bench vddgood for the trips.
+   * - C3
+     - The held correction grew as absolute temperature while the offset
+       did not: 1.8 mV off at -40 and 85 C after calibration at 27 C.
+     - Serious
+     - Constant-gm tail (tailgen), trim current from the fixed input copied
+       between identical units. The 27 C code held at either end now moves
+       the sensor by 0.15 mV at most over 10 seeds.
+     - Bench drift, rows drift_cold and drift_hot over 10 seeds at tt.
+   * - D1
+     - With Gm set by a resistor, the slow corners take the largest step.
+     - Moderate
+     - Span aimed at 19.5 mV at tt (19.8 as built); half a step at most
+       87 uV, span at least 17.5 mV over the corners; the trim reference's
+       common spread held by a row.
+     - Rows trim_lsb, trim_span_lo_budget, trim_span_hi_budget at every
+       corner, trim_lsb_spread over 10 seeds. The ss-with-bcs-passives
+       crossing is a run outside CI (pending until recorded).
+   * - D2
+     - A PTAT tail against a fixed stage 2 made the systematic offset drift.
+     - Serious
+     - Stage 2 from tailgen, its input device a copy by count of the
+       degenerated load, plus the DAC's common current: nominal drift
+       0.013 mV.
+     - Bench drift on the nominal seed and 10 seeds.
+   * - D3
+     - Copies of the trim current between unlike geometries moved I_lsb with
+       temperature.
+     - Serious
+     - Only identical units: a stack of 24 input units, a diode of 34 DAC
+       units. The nominal step moves 1 % from -40 to 85 C.
+     - Bench drift; trim at tt with --at temp=-40 and 85.
+   * - D4
+     - The budgets did not close across a temperature swing: calibration at
+       one end and running at the other.
+     - Serious
+     - Drift budgeted at 0.25 mV both ways. Met for 27 C held at either end
+       and for the supply; the full swings give 0.28 mV at worst over 10
+       seeds (pending).
+     - Rows drift_up and drift_down over 10 seeds at tt.

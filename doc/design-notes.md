@@ -1,0 +1,215 @@
+# Design notes
+
+Each design failure met while building arostat, with its cause and its fix.
+Figures are from the schematic (ngspice 45, ihp-sg13g2 models); each note names
+the run that showed it. Runs named `signoff sim ... BENCH --corner C` are of
+signoff/arostat.toml; scratch copies of a cell are named as such.
+
+## Controller timing
+
+Clocks are of clk (100 kHz). Edge 0 is the first rising edge at which the FSM
+sees the synchronised enable (en and vdd_ok, each through two flops) high: the
+third rising edge after the later of en and vdd_ok rises (the fourth if the
+first flop resolves late).
+
+| phase | edges | outputs |
+|---|---|---|
+| settle | 0 to 2 | OTA open loop, inputs tied, follower off, trim 8'h80 |
+| search | 2 to 2 + 8(W + 1) | per bit, MSB first: trial bit set, W clocks of wait, one clock of strobe; cmp sampled on the edge that ends the strobe (bit kept if cmp = 1) |
+| restore | from the last decision | th 1 on the last decision edge, then tie 0, cc_on 1, fol_on 1, one edge apart |
+| run | after restore | done 1, code held |
+
+With W = 8 the last decision (and th) is edge 74 and done rises on edge 78.
+With ovr = 1, ovr_code is loaded with th = 1 on edge 0, settle and search are
+skipped, and done rises on edge 4. en or vdd_ok low (after its synchroniser)
+returns every output to the safe state on the next edge, the third after the
+pin falls; rst_n does so at once. Every output is a register.
+
+## First circuit
+
+1. **Cc's hold plate on la slowed the mirror.** With Cc opened for calibration,
+   its lb-side plate was held at la; 74 pF then hung on the mirror's diode node
+   (through the other plate's hold level), and the open-loop response of lb had a
+   pole near 290 Hz (tau ~ 0.5 ms against a 10 us clock). Run: a hand AC run of
+   the OTA with cc_on = 0 at tt. Fix: hold that plate at the quiet bias node vcas
+   instead (cells/ota.spice); the lb step response then has tau1 of 4 to 7 us
+   over the corners (bench ota).
+2. **Crossover above budget.** Cc of 10 MIM units (about 74 pF) gave an OTA
+   unity-gain frequency of 3.4 kHz at tt against a 3 kHz budget. Run: bench ota
+   at tt. Fix: 12 units (about 88 pF): 2.9 kHz at tt, 2.3 to 3.8 kHz over the corners.
+3. **The trim DAC's gate line never settled.** vbt was the gate of a diode of 64
+   DAC units fed with 7.9 nA, and it also carries the 256 unit gates (about
+   37000 um2): it fell from vdd at about 0.03 V/ms, so during the whole search
+   the DAC gave almost no current, lb never moved, and the search ran up to code
+   255. Run: regulate at tt (hand run). Fix (cells/bias.spice): a compact
+   reference diode (W/L = 256 units' worth in one 144 um2 device, 31.5 nA) and a
+   unity-gain buffer with a 1 uA tail that drives the DAC gates; the search then
+   found code 139 and the sensor settled within 0.03 mV.
+4. **Measures were invisible to the control block.** With a `.tran` card and
+   `.meas` cards beside a `.control` block that ran `run`, ngspice in batch mode
+   printed the measures but `let` could not read them, so no figure was printed.
+   Fix: the transient and its measures are commands inside `.control`.
+5. **The vlnggen output name.** vlnggen names its shared object after a `*.v`
+   source only: with `.sv` sources it wrote `build/cosim/.so`. Fix: the Makefile
+   rule renames it.
+6. **d_cosim's bit order.** The shim maps d_cosim's port lists most significant
+   bit first (`d_in[0]` is `din[13]`). Fix: benches/ctrl.inc lists the pins in
+   reverse order; the smoke test uses a non-palindromic override code (75) so a
+   swapped order shows.
+7. **Clock edges and breakpoints.** An ngspice PULSE clock skipped its
+   rise-end breakpoint on some edges, which were then taken in one step of
+   tmax/10; a PWL clock instead put a spike at a period boundary and a double
+   edge gave a wrong decision (code 223 for 255) in the controller's smoke test.
+   Fix: keep the PULSE clock; the smoke test uses tmax = 100 ns, and the
+   regulator benches accept edges late by up to tmax/20 (0.1 us at tmax = 2 us,
+   against a 10 us clock).
+8. **vdddet's static current.** A single long PMOS with its gate at vddd still
+   drew 0.1 uA at 200 um of length (ff, 85 C, 3.6 V). Run: tests/cases/tb_vdddet.sp.
+   Fix: a PMOS diode in series lowers its Vsg by about |Vtp|; 20 devices of
+   0.5u/50u now draw at most 12 nA, and the trip spread narrowed from 0.74-0.86 V
+   to 0.71-0.77 V.
+9. **vdddet at power-up.** At ss, -40 C with a 100 us vdd ramp and vddd = 0, a
+   held-low shifter output rose to 0.53 V near vdd = 1 V: every device carried
+   less than the ramp's displacement currents, so lo sat near 0.3 x vdd. Run:
+   tests/cases/tb_levelshift.sp. Fix: MIM capacitors from y to vss (~96 fF) and
+   from vdd to lo (~54 fF); the output now peaks at 6.5 mV.
+10. **A false comparator offset from the integrator.** With default tolerances
+   ngspice stopped with 'timestep too small' at vbc and showed a -5.5 mV offset
+   (-8 mV with trapezoidal integration). Run: tests/cases/tb_comparator.sp.
+   Fix: `.option method=gear reltol=1e-4`; the offset then reads 0 +- 0.1 mV.
+11. **Comparisons in control code.** In a `.control` section, `>` and `<` in
+   `let` lines are read as output redirection (stray files, wrong values).
+   Fix: `gt`, `lt`, `and`, `or` in every deck.
+12. **The 1 kOhm step was not settled in 1 ms at ss_hot.** After calibration the
+   follower's gate starts from its held-off level and the OTA slews at
+   I_tail / Cc (about 1.3 mV/us), then settles with the loop's ~100 us time
+   constant: at 2.0 ms the sensor was still 0.30 mV low. Run: `signoff sim
+   signoff/arostat.toml regulate --corner ss_hot`. Fix: the bench gives the
+   first step until 2.5 ms (each step must be settled, architecture section 5).
+   The offset bench likewise read vos_before_uv at 1.3 ms while the sensor was
+   still rising (it read -2.5 mV at ss_hot); it now reads at 1.8 ms.
+13. **Runs of the mismatch set stopped with 'Timestep too small' (cause
+   unrecorded).** 3 of 10 offset runs at ss_cold stopped, during the supply ramp
+   or the search; no simulator option (abstol, gmin, itl4, cshunt, maxord, trap)
+   moved the failure, but any small change of the circuit did. Two causes were
+   found in the circuit, not the simulator:
+   - the level shifters' outputs and the other top-level control nets had no
+     load but a few fF of gate, so their regenerative flips (as lo released
+     them at power-up) were near-instant: estimated wire loads (20 fF a net,
+     30 fF on the OTA output) were missing from cells/arostat.spice, as the
+     specification asks. Added; failures fell from 3 to 1 in 10 at ss_cold.
+   - in the comparator, with the OTA output railed during the search the
+     preamplifier's starved side cut its diode load off; that node floated, was
+     kicked above vdd by the latch's precharge and stayed there (seen: 3.40 V
+     on a 3.3 V supply at tt, sample 1), and the latch's tail node floated in
+     reset. Fix (cells/comparator.spice): a 100 nA keep-alive sink on each
+     preamplifier load and a precharge device on the latch tail.
+   Run: `signoff sim signoff/arostat.toml offset regulate --samples 10`.
+
+## Corners and mismatch
+
+14. **The held correction drifted with temperature.** With the tail and the trim
+   current both from the fixed 1 uA input, a weak-inversion pair makes the
+   correction dI/Gm grow as absolute temperature while the offset it cancels
+   does not: a +9 mV seed held at its 27 C code was 1.8 mV off at -40 C and at
+   85 C. Fix: the tail and stage 2 come from cells/tailgen.spice, a
+   weak-inversion beta multiplier whose Gm is ln(8)/R; the trim current stays
+   on the fixed input and is copied only between identical units (a series
+   stack of 24 input units, a diode of 34 DAC units). The first try
+   (`signoff sim ... drift --samples 10`, tt) then still gave drift_up_mv of
+   0.10 to 0.99 mV; the next three notes are what was left.
+15. **Gm followed rppd.** tailgen's R on rppd alone (+170 ppm/K) moved Gm by
+   2.1 % over -40 to 85 C, and the step with it (150.7 uV at -40 C, 155.2 uV
+   at 85 C, `trim --corner tt --at temp=...`). Fix: 7 % of R in rhigh
+   (-2300 ppm/K); tailgen's gm_drift_pct is now 0.43 to 0.60 % at every corner.
+   Worst drift_up_mv over 10 seeds: 0.48 mV.
+16. **Stage 2 did not track the load.** With the load degenerated and stage 2's
+   input device not, lb's rest level and la's were set by unlike devices, and
+   (lb - la)/A1 moved with temperature: 0.12 mV of drift on the nominal seed
+   alone. Planted Vt steps on M5, M7, the replica, the gate buffer, tailgen
+   and the trim stack (scratch copies, nominal seed) each moved the drift by
+   under 5 uV, which ruled them out. Fix: M5 is two load devices with half the
+   load's degeneration, at twice the load's current, so that it is a copy of
+   the load by count; the cascode's replica is one load device with its own
+   resistor. Nominal drift 0.013 mV; worst of 10 seeds 0.29 mV.
+17. **The DAC's common current was not in stage 2.** At mid code the DAC adds
+   about 31 nA, fixed in temperature, to the two load devices, which carry
+   about 60 nA of PTAT current each, so their density and stage 2's differed
+   by a ratio that moves with temperature. Fix: a copy of the DAC's total
+   current (16 devices, W=1u L=9u, on vbt) into M5's drain. Worst of 10 seeds:
+   drift_up_mv 0.280, drift_down_mv 0.276 (sample 7, raw offset +2.5 mV);
+   cold and hot 0.147 and 0.130 mV, supply 0.005 mV. Still above the 0.25 mV
+   budget for the two full swings (pending). What is left grows with a
+   positive raw offset (about 0.07 mV a mV) and is small for negative ones;
+   its source was not found.
+18. **Noise of the first circuit.** The short-L NMOS load's flicker gave
+   30.4 uV rms from 0.1 Hz to 5 kHz at tt (9.0 uV/rtHz at 1 Hz) and 34.2 at
+   ss_hot (`signoff sim ... noise`). A wider load cut it to 24 uV but took
+   tau1 to 12.3 us (limit 12). Fix: the load degenerated by rppd (gm Rs about
+   1), which halves its current noise at the same area and lets L come down to
+   0.45 um so that A1, and tau1, hold: 22.2 to 26.4 uV rms over the corners
+   at 100 kOhm, 4.8 uV/rtHz at 1 Hz at tt, tau1 9.8 to 10.3 us.
+19. **A right-half-plane zero from the degenerated stage 2.** Halving M5's gm
+   with its degeneration put 1/gm5 above Rz (416 kOhm), and the loop's phase
+   margin fell from about 100 to 73 degrees, with the closed-loop noise
+   peaking near 3 kHz (28 uV). A MIM bypass across M5's resistor did not move
+   it (scratch copies with 0, 5.4 and 21.6 pF gave the same margin). Fix: Rz
+   doubled to about 830 kOhm on rppd, so it tracks gm5 and tailgen's R: margin
+   101 to 104 degrees at 1 k to 10 MOhm at every corner.
+20. **Operating points that did not converge.** Several DC solutions of the
+   whole top failed (gmin and source stepping both), and ngspice then used a
+   short transient as the operating point, which ends before tailgen has
+   started: trim at ff_hot read span_lo_mv = -506 mV, the ota bench at ss_cold
+   a tau1 of 84 us, one drift seed no figure. Whether a run converged changed
+   with the order of netlist lines. Fixes: rshunt = 1e14 in the sign-off
+   options (every node gets 10 fA/V to ground, far below the 120 pA trim
+   unit, and the kit's resistors' thermal nodes stop floating); a nodeset of
+   the loop's own level in held.inc and drift.sp; and the trim bench solves
+   codes 0 and 255 as DC sweeps from the solution at 128, since a failed sweep
+   point is an error where a failed operating point is a silent guess.
+   The rppd resistors of the load converged only drawn straight (b = 0):
+   l=50u b=10 failed where l=550u did not.
+21. **Each op reloaded the circuit.** The drift search first used alterparam
+   and reset for each code: 36 operating points took 13 minutes, because
+   each reset re-reads the kit's libraries. A DC sweep of the code took about
+   2 s a point, most needing gmin stepping. Fix: the code is a voltage source
+   (vcode) that alter sets; the drift deck leaves out the shifters (their
+   bistable cells made every point a long search) and drives the core's bits
+   at vdd levels; a secant through codes 64 and 192 and a short walk find the
+   code in 4 to 6 points. One drift run now takes about 45 s.
+22. **ngspice's control language in included files.** In a file read by
+   `.include`, a `$` after a space starts a comment, even inside `.control`,
+   so `echo $&x` lost its value in direct runs (signoff pastes includes into
+   run.sp, where the same line works). Fix: the measurement snippets under
+   benches/meas write variables as `{$name}` or inside quotes. `{$name}` is not
+   substituted in the condition of `if` or `while`, so a condition reads a
+   vector made from the variables just before it; and every `op` makes a new
+   plot, so values that must outlive one are kept in variables.
+23. **Silent measures.** `meas avg` over a window beyond the data, or with its
+   ends swapped, returned 0 with no error; a failed measure keeps a vector's
+   old value; indexing a one-element vector is an error. Fix: every snippet
+   presets its measures to 1e99, checks its windows against the time axis,
+   and on any failure prints an Error line, no figure, and ends ngspice with
+   status 1. The last transient sample can fall 1e-18 s before the stop time,
+   so a window may end within a part in 10^6 of the span past it.
+24. **Unknown bits read as 1.** The old benches read a bit as 1 above 0.5 V,
+   so the controller's unknown level (0.5 vddd) read as 1. Fix: code.inc reads
+   1 above 0.7 vddd and 0 below 0.3 vddd, and anything between is an error.
+25. **The current limit sat at 3.3 to 4.9 mA, not 2.5.** The long sense device
+   (L = 20 um) carries about 1/35000 of the follower's current, not 1/20000
+   (scratch DC run of the follower at the four corners). Fix: W from 0.4 to
+   0.66 um: 1.84 to 2.73 mA over the corners, and at 1 mA the limit node stays
+   within 25 mV of vss (a share of 0.002 to 0.006 %).
+26. **The limit is slow to catch a hard short.** At the onset of a 1 Ohm short
+   with a 100 ns edge the follower passes 16 to 28 mA for about 0.2 us before
+   the limit holds it at 1.85 to 2.74 mA (`signoff sim ... short --at
+   rsens=1e3,1e7`, every corner); the MIM filter on the limit node, which the
+   loop needs for stability (a 5 x 5 um filter was not settled after 3 minutes
+   of a scratch run), sets that delay. Not fixed (pending): it needs a faster
+   path beside the filtered one.
+27. **Lowest supply for calibration.** With vdd_ok forced high in a scratch
+   copy of the regulator at 100 kOhm, calibration at a held vdd then raised to
+   the corner's supply matches the normal run (code 139, same error) down to
+   2.0 V at tt, ss_hot, ss_cold and ff_hot; at 1.8 V the code moves by one or
+   two (ss_cold: to 0), at 1.6 V it is 0. vddgood's rising trip (2.75 V) lies
+   0.75 V above it. These runs were made on the circuit before notes 14 to 21.
