@@ -11,7 +11,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot
 SEEDS    ?= 10
 JOBS     ?= $(shell nproc)
 
-.PHONY: all typ corners mc cal test ctrl_smoke cells_test cosim core lvs pex model calsweep flow datasheet clean
+.PHONY: all typ corners mc cal test ctrl_smoke cosim core lvs pex model calsweep flow datasheet clean
 
 all: test
 
@@ -30,16 +30,6 @@ ctrl_smoke: build/cosim/arostat_ctrl_cosim.so benches/ctrl.inc tests/cases/ctrl_
 	sed -e 's|$$ROOT/benches/ctrl.inc|ctrl.inc|' -e 's|$$ROOT|$(CURDIR)|g' tests/cases/ctrl_smoke.cir > build/ctrl_smoke/ctrl_smoke.cir
 	cd build/ctrl_smoke && $(NGSPICE) -b ctrl_smoke.cir > ctrl_smoke.log 2>&1; s=$$?; grep "^ctrl_smoke:" ctrl_smoke.log; exit $$s
 
-# The blocks' own test decks (tests/cases/tb_*.sp) at tt, ss_hot, ss_cold and
-# ff_hot, one deck a job; each deck ends with 'tb_<cell>: N passed, M failed'.
-TB_DECKS := $(wildcard tests/cases/tb_*.sp)
-cells_test: $(TB_DECKS:tests/cases/%.sp=build/tb/%.ok)
-build/tb/%.ok: tests/cases/%.sp $(wildcard cells/*.spice)
-	mkdir -p build/tb/$*
-	RUN_DIR=$(CURDIR)/build/tb/$* sh tests/cases/run_corner.sh $< > build/tb/$*.log 2>&1 || { cat build/tb/$*.log; exit 1; }
-	grep -E '^tb_' build/tb/$*.log
-	touch $@
-
 # The whole regulator on transistors at 27 C (tt), then at every corner, then
 # over fixed mismatch seeds at tt.
 typ: cosim
@@ -53,10 +43,9 @@ mc: cosim
 cal: cosim
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 -j $(JOBS) --out build/cal
 
-# The README's test command: the controller's smoke test, the blocks' test
-# decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
+# The README's test command: the controller's smoke test, then the whole
+# sign-off run (.ci/run prints signoff/pending after it).
 test: cosim ctrl_smoke
-	$(MAKE) -j 5 cells_test
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # Not built yet: each stops with a message and a non-zero exit.

@@ -6,9 +6,11 @@
 * Polarity: inp > inn -> more current in MN1 -> da below db -> latch side b
 * (gate db) is the stronger -> la falls -> out = vddd.
 * The preamplifier isolates inp from the latch (kickback) and divides the
-* latch's offset by its gain (~6). Offset with the kit's mismatch models, 30
-* samples at tt: mean 0.3 mV, sigma 3.1 mV -- a hand run made before the
-* keep-alive sinks below were added, not repeated since (the limit is 150 mV).
+* latch's offset by its gain (~6). Offset with the kit's mismatch models, bench
+* comparator over 10 seeds at tt (signoff sim signoff/arostat.toml comparator
+* --corner tt --samples 10, schematic), three comparators a seed, one at each
+* of 1.4, 1.75 and 2.2 V common mode: 30 offsets, mean -0.5 mV, sigma 3.2 mV,
+* worst 7 mV, read to 1 mV steps (row limit 50 mV).
 .subckt comparator inp inn clk clkb out vbc vdd vddd vss
 * ---- preamplifier, 1 uA plus 2 x 100 nA keep-alive
 * tail: 10 bias units (W=2u L=4u at vbc, 100 nA each) -> 1 uA
