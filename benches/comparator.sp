@@ -20,10 +20,10 @@ Cddd   vddd  0 10p
 Ibc    vdd vbc 100n
 XMB    vbc vbc 0 0 sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 
-* strobe at vdd levels with 5 ns edges, its complement from the same pulses,
-* each into each comparator behind 5 kOhm and 20 fF of wire, about what the
-* top level's shifter offers. Six strobes 2 us apart (high 1 us from 1 us),
-* then 29 strobes 1 us apart (high 0.5 us from 13 us) for the offset ramp.
+* strobe at vdd levels with 5 ns edges and its complement from the same
+* pulses, into each comparator behind 5 kOhm and 20 fF of wire. Six strobes
+* 2 us apart (high 1 us from 1 us), then 29 strobes 1 us apart (high 0.5 us
+* from 13 us) for the offset ramp.
 Vst1   st1 0 pulse(0 {vdd} 1u 5n 5n 995n 2u 6)
 Vst2   st st1 pulse(0 {vdd} 13u 5n 5n 495n 1u 29)
 Vsb0   sb0 0 {vdd}
@@ -100,6 +100,8 @@ ac lin 1 100k 100k
 let cin_ff = abs(imag(i(vib))) / (2 * pi * 1e5) * 1e15
 print cin_ff
 
+* tmax 10 ns: with 50 ns, 3 of 10 mismatch seeds at tt stopped with
+* 'timestep too small' on vdd at a strobe source's edge
 tran 5n 42u 0 10n
 let vhi = 0.9 * vddd_v
 let vlo = 0.1 * vddd_v
