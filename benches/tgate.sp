@@ -5,7 +5,7 @@
 Vdd   vdds 0 {vdd}
 Rdd   vdds vdd 1
 
-* gate drives at vdd levels, each behind 1 kOhm as from a level shifter
+* gate drives at vdd levels, each behind 1 kOhm
 Ven   ens  0 {vdd}
 Ren   ens  en 1k
 Venb  enbs 0 0
