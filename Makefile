@@ -11,7 +11,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot
 SEEDS    ?= 10
 JOBS     ?= $(shell nproc)
 
-.PHONY: all typ corners mc cal test ctrl_smoke cells_test meas_test cosim core lvs pex model calsweep flow datasheet clean
+.PHONY: all typ corners mc cal test ctrl_smoke meas_test cosim core lvs pex model calsweep flow datasheet clean
 
 all: test
 
@@ -29,16 +29,6 @@ ctrl_smoke: build/cosim/arostat_ctrl_cosim.so benches/ctrl.inc tests/cases/ctrl_
 	sed 's|$$ROOT|$(CURDIR)|g' benches/ctrl.inc > build/ctrl_smoke/ctrl.inc
 	sed -e 's|$$ROOT/benches/ctrl.inc|ctrl.inc|' -e 's|$$ROOT|$(CURDIR)|g' tests/cases/ctrl_smoke.cir > build/ctrl_smoke/ctrl_smoke.cir
 	cd build/ctrl_smoke && $(NGSPICE) -b ctrl_smoke.cir > ctrl_smoke.log 2>&1; s=$$?; grep "^ctrl_smoke:" ctrl_smoke.log; exit $$s
-
-# The blocks' own test decks (tests/cases/tb_*.sp) at tt, ss_hot, ss_cold and
-# ff_hot, one deck a job; each deck ends with 'tb_<cell>: N passed, M failed'.
-TB_DECKS := $(wildcard tests/cases/tb_*.sp)
-cells_test: $(TB_DECKS:tests/cases/%.sp=build/tb/%.ok)
-build/tb/%.ok: tests/cases/%.sp $(wildcard cells/*.spice)
-	mkdir -p build/tb/$*
-	RUN_DIR=$(CURDIR)/build/tb/$* sh tests/cases/run_corner.sh $< > build/tb/$*.log 2>&1 || { cat build/tb/$*.log; exit 1; }
-	grep -E '^tb_' build/tb/$*.log
-	touch $@
 
 # The test decks of the benches' measurements (tests/cases/meas_*.sp), one ngspice
 # a deck in build/meas_test. A deck passes when it ends with
@@ -64,24 +54,23 @@ build/meas_test/%.ok: tests/cases/%.sp $(wildcard benches/meas/*.inc)
 	esac
 	@touch $@
 
-# The whole regulator on transistors at 27 C (tt), then at every corner, then
-# over fixed mismatch seeds at tt.
+# The whole regulator on transistors at 27 C (tt); then every bench at every
+# corner; then the benches that read mismatch, over fixed seeds at tt.
 typ: cosim
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt --samples 0 -j $(JOBS) --out build/typ
 corners: cosim
-	$(SIGNOFF) sim $(CONFIG) regulate ota loop trim --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
+	$(SIGNOFF) sim $(CONFIG) regulate regulate_100meg offset ota loop trim noise tailgen biasbuf short powerup levelshift tgate comparator vdddet vddgood --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
 mc: cosim
-	$(SIGNOFF) sim $(CONFIG) regulate offset --corner tt --samples $(SEEDS) -j $(JOBS) --out build/mc
+	$(SIGNOFF) sim $(CONFIG) regulate offset drift trim comparator --corner tt --samples $(SEEDS) -j $(JOBS) --out build/mc
 
 # Calibration on transistors with the controller in d_cosim (Verilator).
 cal: cosim
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 -j $(JOBS) --out build/cal
 
-# The README's test command: the controller's smoke test, the measurements' and
-# the blocks' test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
+# The README's test command: the controller's smoke test, the measurements'
+# test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
 test: cosim ctrl_smoke
 	$(MAKE) -j 2 meas_test
-	$(MAKE) -j 5 cells_test
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # Not built yet: each stops with a message and a non-zero exit.
