@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each fault found in the plan of arostat, with its severity, the fix or the
+Each fault found in the architecture of arostat, with its severity, the fix or the
 reason for none, and the bench, test or run that covers it. Figures are from
 the schematic; the README's results table gives the last sign-off run's
 values. "Pending" means the case stands in signoff/pending.
@@ -60,7 +60,7 @@ values. "Pending" means the case stands in signoff/pending.
        inn, tg_run from sense to inn.
      - The netlist read against the README's diagram.
    * - R7
-     - The plan's numbers gave about 40 degrees at 100 MOhm.
+     - The first budget gave about 40 degrees at 100 MOhm.
      - Moderate
      - Follower pole counted with gm + gmb, crossover at 3 kHz at tt.
      - Row phase_margin at every corner, stretch row at 100 MOhm.
