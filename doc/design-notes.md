@@ -64,18 +64,19 @@ pin falls; rst_n does so at once. Every output is a register.
    regulator benches accept edges late by up to tmax/20 (0.1 us at tmax = 2 us,
    against a 10 us clock).
 8. **vdddet's static current.** A single long PMOS with its gate at vddd still
-   drew 0.1 uA at 200 um of length (ff, 85 C, 3.6 V). Run: tests/cases/tb_vdddet.sp.
+   drew 0.1 uA at 200 um of length (ff, 85 C, 3.6 V). Run: the block's test deck of the time, since replaced by bench vdddet.
    Fix: a PMOS diode in series lowers its Vsg by about |Vtp|; 20 devices of
    0.5u/50u now draw at most 12 nA, and the trip spread narrowed from 0.74-0.86 V
    to 0.71-0.77 V.
 9. **vdddet at power-up.** At ss, -40 C with a 100 us vdd ramp and vddd = 0, a
    held-low shifter output rose to 0.53 V near vdd = 1 V: every device carried
-   less than the ramp's displacement currents, so lo sat near 0.3 x vdd. Run:
-   tests/cases/tb_levelshift.sp. Fix: MIM capacitors from y to vss (~96 fF) and
+   less than the ramp's displacement currents, so lo sat near 0.3 x vdd. Run: the
+   shifter's test deck of the time, since replaced by bench levelshift. Fix: MIM capacitors from y to vss (~96 fF) and
    from vdd to lo (~54 fF); the output now peaks at 6.5 mV.
 10. **A false comparator offset from the integrator.** With default tolerances
    ngspice stopped with 'timestep too small' at vbc and showed a -5.5 mV offset
-   (-8 mV with trapezoidal integration). Run: tests/cases/tb_comparator.sp.
+   (-8 mV with trapezoidal integration). Run: the comparator's test deck of
+   the time, since replaced by bench comparator.
    Fix: `.option method=gear reltol=1e-4`; the offset then reads 0 +- 0.1 mV.
 11. **Comparisons in control code.** In a `.control` section, `>` and `<` in
    `let` lines are read as output redirection (stray files, wrong values).
@@ -213,3 +214,45 @@ pin falls; rst_n does so at once. Every output is a register.
    2.0 V at tt, ss_hot, ss_cold and ff_hot; at 1.8 V the code moves by one or
    two (ss_cold: to 0), at 1.6 V it is 0. vddgood's rising trip (2.75 V) lies
    0.75 V above it. These runs were made on the circuit before notes 14 to 21.
+28. **The comparator bench stopped with 'timestep too small' on vdd** at a
+   strobe edge in 2 to 7 of 10 mismatch seeds at tt (with 20 ns edges the
+   nominal run too); decoupling, rshunt, slower edges or a strobe without the
+   shifter did not cure it, a maximum time step of 10 ns instead of 50 ns did
+   (`signoff sim ... comparator --corner tt --samples 10`: 10 of 10 seeds and
+   all four corners). Note 13's unexplained stops may share this cause; a
+   shorter step in regulate and offset was not tried.
+29. **The blocks' old test decks were slow** because each took its maximum time
+   step equal to its output step (1 ns over 140 us for the shifter, 10 ns over
+   200 us for the comparator), and ran the corners one after another: 14
+   minutes of CI. As sign-off benches with a 20 ns step they take 1 to 55 s a
+   corner and run beside the others; the shifter's delay at tt reads 18.35 ns
+   against the old deck's 18.27 ns.
+30. **vdddet's lo is loaded by all 13 safe-state pulls**, where the old deck
+   loaded it with 4: its lag behind a vdd ramp rose from 0.03 to 0.15 V at tt,
+   0.21 V at ss_cold and 0.24 V at ss with bcs passives, against 0.3 V.
+31. **signoff's unit-prefix guard** rejects small but correct figures
+   (lo_present_mv 0.084 mV, safe_low_mv 8.2 mV, leak_x_1k_uv 0.00056 uV at ff,
+   -40 C); signoff/blocks.toml lists them in `as_printed`.
+
+## Crossings
+
+The five small blocks' benches ran once at each crossing (schematic, `signoff
+sim signoff/arostat.toml levelshift tgate comparator vdddet vddgood`), and every
+row held: ss at -40 C (the ss_cold corner); ff at 85 C and 3.0 V (`--corner
+ff_hot --at vdd=3.0`: shifter flip 20.2 ns, ron_max 5.19 kOhm, vdddet trip
+0.675 V); ff at -40 C and 3.6 V (`--corner ff_hot --at temp=-40`: flip 11.9 ns,
+comparator current 1.67 uA, vdddet trip 0.835 V); and MOS against passives, by
+a scratch configuration outside the project with corners ss, bcs, 3.0 V, -40 C
+and ff, wcs, 3.6 V, 85 C (vdddet's ramp lag 0.237 V against 0.3 V, the
+smallest margin; ff with wcs equal to ff_hot to four digits). No block needed
+mending.
+
+The benches ota, trim and tailgen ran at the two MOS-against-passives
+crossings on the present circuit (the same kind of scratch configuration,
+`signoff sim ... trim ota tailgen --corner ss_bcs,ff_wcs`): at ss with bcs
+passives the span is 17.57 and 17.44 mV (budget 16.5) and the step 137.3 uV;
+at ff with wcs passives the step is 172.0 uV (half a step 86 uV, budget 95),
+tau1 11.87 us (limit 12, the least margin found), gain 106.1 dB; tailgen
+started on both ramps, its Gm within 0.22 and 0.86 % over temperature. The
+other crossings of these benches, and those of loop, noise, buffer, drift,
+short and power-up, have not been run (signoff/pending).
