@@ -25,38 +25,18 @@ XN5  vbn   vbn   vss vss sg13_hv_nmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 
 XP3  vbl   vbp   vdd vdd sg13_hv_pmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 XN3  vbl   vbl   vss vss sg13_hv_nmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 * vbt: the trim DAC's gate line, about 150 pF of unit gates (W=1u L=144u each).
-* I_lsb must not move with temperature, so it is copied only between identical
-* units, every ratio a count: the input's 100 nA NMOS unit (W=2u L=4u) feeds a
-* series stack of 24 such units (100 nA / 24 = 4.17 nA), into a diode of 34 DAC
-* units (123 pA each); a unity-gain buffer copies that gate onto vbt.
-XN4A vbtr  ibias s1   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4B s1    ibias s2   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4C s2    ibias s3   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4D s3    ibias s4   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4E s4    ibias s5   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4F s5    ibias s6   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4G s6    ibias s7   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4H s7    ibias s8   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4I s8    ibias s9   vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4J s9    ibias s10  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4K s10   ibias s11  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4L s11   ibias s12  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4M s12   ibias s13  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4N s13   ibias s14  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4O s14   ibias s15  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4P s15   ibias s16  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4Q s16   ibias s17  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4R s17   ibias s18  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4S s18   ibias s19  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4T s19   ibias s20  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4U s20   ibias s21  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4V s21   ibias s22  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4W s22   ibias s23  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XN4X s23   ibias vss  vss sg13_hv_nmos w=2u l=4u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XP4  vbtr vbtr  vdd vdd sg13_hv_pmos w=1u l=144u m=34 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+* A reference diode XP4, W/L = 16u/9u = 256 x (1u/144u), which in weak
+* inversion carries the current of 256 units at the same Vsg, fed with about
+* 27.5 nA (W/L 1/7.3 against the input unit's 1/2), sets about 120 pA a unit.
+* A diode of identical DAC units would make every ratio a count, but its
+* node settles with C/gm = 0.19 ms at 120 pA a unit, and its own loop through
+* the buffer needed a slew of milliseconds at power-up (doc/design-notes.md):
+* the compact diode is kept, and the temperature drift that its unlike
+* geometry brings is left in the drift bench's figures.
+XN4  vbtr  ibias vss vss sg13_hv_nmos w=1u l=7.3u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XP4  vbtr  vbtr  vdd vdd sg13_hv_pmos w=16u l=9u ng=2 as=3.2e-12 ad=3.2e-12 ps=19.2e-6 pd=19.2e-6
 * buffer: NMOS pair, PMOS mirror, tail of 10 bias units (1 uA); it senses the
-* gate line at the far end of the array (vbtf, Kelvin). Pair WL = 160 um2 each,
-* sigma(Vt) ~0.8 mV for the pair, 2.3 % of I_lsb common to every bit.
+* gate line at the far end of the array (vbtf, Kelvin). Pair WL = 160 um2 each.
 XBT  btail vbn  vss   vss sg13_hv_nmos w=2u l=4u m=10 as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 XBA  vbt   vbtf btail vss sg13_hv_nmos w=40u l=4u ng=2 as=8e-12 ad=8e-12 ps=44e-6 pd=44e-6
 XBB  bd    vbtr btail vss sg13_hv_nmos w=40u l=4u ng=2 as=8e-12 ad=8e-12 ps=44e-6 pd=44e-6

@@ -23,9 +23,13 @@ XRH  rr   rb  vss rhigh w=0.5u l=33.5u
 XPC  vbcas vbcas vdd  vdd sg13_hv_pmos w=1u l=20u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=3e-6
 XNC  vbcas ng    vss  vss sg13_hv_nmos w=2u l=20u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 * start-up: with no current ng is at vss, the keeper holds x high and XS1 feeds
-* ng, which turns on both mirrors and the cascode gate; once running XS2 (on ng)
-* sinks the keeper's 2 nA, x falls to vss and XS1 is off (Vgs below zero)
+* ng, which turns on both mirrors and the cascode gate. XS2, two NMOS units
+* (30 nA at tt, 22 nA at ss_cold), outgrows the keeper's 8 nA only past a
+* third of the full current, so XS1 feeds the slow, low-current part of the
+* start too; then
+* x falls to vss and XS1 is off (Vgs below zero). The keeper's 8 nA is the
+* start-up's only draw once running.
 XS1  vdd  x     ng   vss sg13_hv_nmos w=2u l=2u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XS2  x    ng    vss  vss sg13_hv_nmos w=2u l=20u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
-XS3  x    vbp   vdd  vdd sg13_hv_pmos w=0.5u l=50u as=0.3e-12 ad=0.3e-12 ps=2e-6 pd=2e-6
+XS2  x    ng    vss  vss sg13_hv_nmos w=4u l=20u as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
+XS3  x    vbp   vdd  vdd sg13_hv_pmos w=0.5u l=12.5u as=0.3e-12 ad=0.3e-12 ps=2e-6 pd=2e-6
 .ends tailgen

@@ -83,16 +83,14 @@ values. "Pending" means the case stands in signoff/pending.
      - The held correction grew as absolute temperature while the offset
        did not: 1.8 mV off at -40 and 85 C after calibration at 27 C.
      - Serious
-     - Constant-gm tail (tailgen), trim current from the fixed input copied
-       between identical units. The 27 C code held at either end now moves
-       the sensor by 0.15 mV at most over 10 seeds.
+     - Constant-gm tail (tailgen), trim current from the fixed input. Figures
+       of the 27 C code held at either end over 10 seeds are in the README.
      - Bench drift, rows drift_cold and drift_hot over 10 seeds at tt.
    * - D1
      - With Gm set by a resistor, the slow corners take the largest step.
      - Moderate
-     - Span aimed at 19.5 mV at tt (19.8 as built); half a step at most
-       87 uV, span at least 17.5 mV over the corners; the trim reference's
-       common spread held by a row.
+     - Span aimed at 19.5 mV at tt (20.0 as built); half a step at most
+       92 uV, span at least 17.1 mV over the corners (trim bench, schematic).
      - Rows trim_lsb, trim_span_lo_budget, trim_span_hi_budget at every
        corner, trim_lsb_spread over 10 seeds. The ss-with-bcs-passives
        crossing is a run outside CI (pending until recorded).
@@ -100,16 +98,17 @@ values. "Pending" means the case stands in signoff/pending.
      - A PTAT tail against a fixed stage 2 made the systematic offset drift.
      - Serious
      - Stage 2 from tailgen, its input device a copy by count of the
-       degenerated load, plus the DAC's common current: nominal drift
-       0.013 mV.
+       degenerated load, plus the DAC's common current.
      - Bench drift on the nominal seed and 10 seeds.
    * - D3
      - Copies of the trim current between unlike geometries moved I_lsb with
        temperature.
      - Serious
-     - Only identical units: a stack of 24 input units, a diode of 34 DAC
-       units. The nominal step moves 1 % from -40 to 85 C.
-     - Bench drift; trim at tt with --at temp=-40 and 85.
+     - Not fixed. A reference of identical units (a stack of input units into
+       a diode of DAC units) was built and then set aside: its node settles
+       in milliseconds at power-up, and the first calibration after power-up
+       went wrong. The compact reference diode stays (pending).
+     - Bench drift; doc/design-notes.md note 32.
    * - D4
      - The budgets did not close across a temperature swing: calibration at
        one end and running at the other.

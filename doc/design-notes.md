@@ -256,3 +256,25 @@ tau1 11.87 us (limit 12, the least margin found), gain 106.1 dB; tailgen
 started on both ramps, its Gm within 0.22 and 0.86 % over temperature. The
 other crossings of these benches, and those of loop, noise, buffer, drift,
 short and power-up, have not been run (signoff/pending).
+
+## Power-up of the trim reference
+
+32. **A reference of identical DAC units was too slow at power-up.** With the
+   trim current copied only between identical units (a stack of 24 input
+   units into a diode of 34 DAC units), the whole regulator calibrated wrong
+   right after power-up: codes 0, 248 or 255, 11 to 19 mV of error, at tt,
+   ss_hot, ss_cold and 8 of 10 seeds (`.ci/run` on a clean clone), while the
+   offset bench, which calibrates 1.9 ms after power-up, was right. The
+   diode's node holds 34 unit gates (23 pF) at 4.2 nA and settles with
+   C/gm = 0.19 ms. The next try put the 34 units' gates on the buffered line
+   and made them a diode through the buffer; that loop was stable only with
+   3.8 pF on their drain (78 degrees; 0.5 and 1 pF gave 15 to 30 degrees or
+   worse), and that node slewed at 4.2 nA / 3.8 pF = 1.1 V/ms from above vdd:
+   still 0.5 V off at 400 us (waveform of regulate at tt). Fix: the compact
+   reference diode of the first circuit (W/L 16u/9u, 0.7 pF), fed with 27.5
+   nA; the temperature drift that its unlike geometry brings (review case
+   D3) is left in the drift figures and in signoff/pending. tailgen's
+   start-up was made faster at the same time: its keeper now gives 8 nA and
+   its sense device is two units, so that the start-up feeds the slow,
+   low-current part of the start as well (90 % of the current 54 to 145 us
+   after a 10 us ramp, against 82 to 335 us).
