@@ -61,49 +61,29 @@ its cause and fix is there too, and doc/design_review.rst is the review table.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`, whose
-last step is `signoff run signoff/arostat.toml`) on a clean clone, on
-2026-12-25, 929 s on 8 cores; a later run, after the benches' shared
-wiring moved into benches/dut.inc, gave the same table in 1165 s. All of them are from the **schematic**:
-nothing is drawn or extracted yet. "Where" names the corner, and the mismatch
-sample where there is one. The table is signoff's own (build/signoff/arostat/spec/table.md),
-copied here. The rows marked "not measured" are pending: their benches are
-not built yet (see signoff/pending). The four stretch rows (0.2 mV, 100 MOhm)
-gate nothing; the last four rows are the project's own, holding budgets of the plan
-at every corner.
-The verdict of that run was SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+All figures are from the **schematic** (nothing is drawn or extracted yet), by
+`signoff sim signoff/arostat.toml BENCH` on the committed circuit, on
+2026-12-25. The whole sign-off table of a run is signoff's own
+build/signoff/arostat/spec/table.md, which `.ci/run` leaves; every row missed
+stands in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole regulator after calibration, worst settled \|Vsens - Vref\| over 1 kOhm to 10 MOhm | at most 0.5 | 0.0221 | mV | tt | 0.0221 | 0.0221 | met on the schematic |
-| whole regulator after calibration, worst settled \|Vsens - Vref\| over 1 kOhm to 10 MOhm | at most 0.5 | 0.063 | mV | ff_hot | 0.0031 | 0.063 | met on the schematic |
-| settled \|Vsens - Vref\| after calibration at Rsens 1 kOhm | at most 0.5 | 0.06 | mV | ff_hot | 0.0031 | 0.06 | met on the schematic |
-| settled \|Vsens - Vref\| after calibration at Rsens 10 MOhm | at most 0.5 | 0.063 | mV | ff_hot | 0.0013 | 0.063 | met on the schematic |
-| settled \|Vsens - Vref\| after calibration at Rsens 1 kOhm, each of 10 seeds | at most 0.5 | 0.071 | mV | tt sample 6 | 0.0025 | 0.071 | met on the schematic |
-| settled \|Vsens - Vref\| after calibration at Rsens 10 MOhm, each of 10 seeds | at most 0.5 | 0.073 | mV | tt sample 6 | 0.0003 | 0.073 | met on the schematic |
-| input offset left after calibration, magnitude, each of 10 seeds | at most 150 | 72 | uV | tt sample 6 | 1 | 72 | met on the schematic |
-| OTA open-loop DC gain, loaded by the follower | at least 80 | 103.77 | dB | ss_hot | 103.77 | 103.77 | met on the schematic |
-| regulator loop phase margin at Rsens 1 kOhm, 100 kOhm and 10 MOhm with 10 pF of lead | at least 55 | 89.202 | deg | ff_hot rsens=10000000.0 | 89.202 | 98.43 | met on the schematic |
-| enable to calibration done, 100 clocks of 100 kHz at most | at most 1000 | 805 | us | tt | 805 | 805 | met on the schematic |
-| supply current less the sensor's, bias input included | at most 60 | 6.7411 | uA | tt | 6.7411 | 6.7411 | met on the schematic |
-| input-referred correction the trim DAC reaches below its mid code | at least 15 | 17.78 | mV | ss_cold | 17.78 | 28.052 | met on the schematic |
-| input-referred correction the trim DAC reaches above its mid code | at least 15 | 17.405 | mV | ss_cold | 17.405 | 27.464 | met on the schematic |
-| model's calibrated error held at the transistors' code, against the transistors' | at most 0.1 |  | mV |  |  |  | not measured |
-| self-checking bench of the controller around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| stock OpenROAD flow of the controller: violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst settled \|Vsens - Vref\| over 1 kOhm to 10 MOhm | at most 0.2 | 0.063 | mV | ff_hot | 0.0031 | 0.063 | met on the schematic (stretch) |
-| worst settled \|Vsens - Vref\| over 1 kOhm to 10 MOhm, each of 10 seeds | at most 0.2 | 0.073 | mV | tt sample 6 | 0.0025 | 0.073 | met on the schematic (stretch) |
-| regulator loop phase margin at Rsens 100 MOhm | at least 45 | 73.877 | deg | tt rsens=100000000.0 | 73.877 | 73.877 | met on the schematic (stretch) |
-| settled \|Vsens - Vref\| after calibration at Rsens 100 MOhm | at most 0.5 | 0.0196 | mV | tt | 0.0196 | 0.0196 | met on the schematic (stretch) |
-| OTA open-loop DC gain at every corner, against the plan's budget (86 dB at ss_hot, R3) | at least 86 | 103.77 | dB | ss_hot | 103.77 | 106.16 | met on the schematic |
-| Miller-node time constant with Cc open, as in calibration: W x 10 us >= 6 tau1 (R1) | at most 12 | 6.9588 | us | ff_hot | 4.3489 | 6.9588 | met on the schematic |
-| OTA unity-gain frequency loaded by the follower and the comparator, 8 kHz at any corner (R7) | at most 8 | 3.3916 | kHz | ss_cold | 2.0734 | 3.3916 | met on the schematic |
-| input-referred step of one trim code | at most 190 | 175.34 | uV | tt | 137.98 | 175.34 | met on the schematic |
+| figure | limit | result | run |
+|---|---|---|---|
+| worst settled \|Vsens - Vref\| after calibration, 1 k to 10 MOhm | at most 0.5 mV | 0.053 mV at tt, 0.084 mV at ss_cold | regulate, --corner tt,ss_cold |
+| enable to calibration done | at most 1000 us | 805 us | regulate, tt and ss_cold |
+| supply current less the sensor's | at most 60 uA | 5.1 uA at tt | regulate, tt |
+| trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 17.15 to 23.6 mV | trim, four corners |
+| trim step | at most 190 uV | 135 to 184 uV | trim, four corners |
+| trim gate buffer's phase margin | at least 55 deg | 88.3 to 88.7 deg | biasbuf, four corners |
+| 27 C code held at -40 C / at 85 C | at most 0.25 mV | 0.148 / 0.169 mV, worst of 10 seeds | drift, tt, --samples 10 |
+| -40 C code held at 85 C / 85 C code at -40 C | at most 0.25 mV | 0.31 / 0.32 mV, worst of 10 seeds (missed, pending) | drift, tt, --samples 10 |
+| 3.3 V code held at 3.0 V / 3.6 V | at most 0.25 mV | 0.013 / 0.017 mV | drift, tt, --samples 10 |
+| power-up with vdd 1 ms after vddd: settled error, sensor peak | 0.5 mV, 1.1 V | 0.042 mV, 1.0001 V | powerup, ss_cold, seq=2 |
+| constant-gm bias start after a 10 us ramp | at most 500 us | 54 to 145 us | tailgen, four corners |
+| pair's Gm change over -40 to 85 C | at most 1.5 % | 0.43 to 0.60 % | tailgen, four corners |
+| OTA gain / crossover / tau1 | 86 dB / 8 kHz / 12 us | 106.5 to 107.1 dB / 2.4 to 3.8 kHz / 9.8 to 10.5 us | ota, four corners (before the last change of the trim reference) |
+| loop phase margin at 1 k, 100 k, 10 MOhm | at least 55 deg | 100.9 to 104.3 deg | loop, four corners (same) |
+| sensor-voltage noise, 0.1 Hz to 5 kHz (.noise estimate) | at most 30 uV rms | 20.9 to 27.7 uV | noise, four corners (same) |
 
 ## Make targets
 
