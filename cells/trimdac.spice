@@ -4,7 +4,7 @@
 * Current into lb raises lb and lowers the OTA output: a higher code corrects a
 * more positive output offset.
 * Unit source: sg13_hv_pmos W=1u L=144u (WL = 144 um2) in weak inversion at
-* about 140 pA at tt: sigma(dI/I) = 4.5 mV.um/sqrt(144 um2) x gm/I (1/40 mV) = 0.9 %,
+* about 120 pA: sigma(dI/I) = 4.5 mV.um/sqrt(144 um2) x gm/I (1/40 mV) = 0.9 %,
 * so the major carry (255 units) has sigma 16 x 0.9 % = 0.14 step (budget 0.15).
 * W = 1u keeps the drain junctions that hang on la/lb small (narrow and long).
 * Bit k is ONE device with m = 2^k (the kit scales its sigma by sqrt(m W L));
