@@ -48,7 +48,7 @@ prints.
 | cells/core.spice | the OTA with its trim array (the block to be drawn) |
 | cells/follower.spice | NMOS follower, tg_fol, pull-down, current limit near 2.5 mA |
 | cells/comparator.spice | preamplifier, StrongARM latch, output inverter on vddd |
-| cells/bias.spice | mirrors from the 1 uA input; the trim reference copied between identical units, and the buffered gate line of the trim DAC |
+| cells/bias.spice | mirrors from the 1 uA input; the trim reference diode and the buffered gate line of the trim DAC |
 | cells/levelshift.spice, cells/tgate.spice | vddd-to-vdd shifter, hv transmission gate |
 | cells/vdddet.spice, cells/vddgood.spice | vddd-present detector, vdd-good detector |
 | cells/arostat.spice | the analog top: the blocks, 13 shifters with safe-state pulls, tg_tie, tg_run |
