@@ -115,8 +115,8 @@ pin falls; rst_n does so at once. Every output is a register.
    does not: a +9 mV seed held at its 27 C code was 1.8 mV off at -40 C and at
    85 C. Fix: the tail and stage 2 come from cells/tailgen.spice, a
    weak-inversion beta multiplier whose Gm is ln(8)/R; the trim current stays
-   on the fixed input and is copied only between identical units (a series
-   stack of 24 input units, a diode of 34 DAC units). The first try
+   on the fixed input and was copied only between identical units (a series
+   stack of 24 input units, a diode of 34 DAC units; set aside later, note 32). The first try
    (`signoff sim ... drift --samples 10`, tt) then still gave drift_up_mv of
    0.10 to 0.99 mV; the next three notes are what was left.
 15. **Gm followed rppd.** tailgen's R on rppd alone (+170 ppm/K) moved Gm by
