@@ -29,8 +29,8 @@ values. "Pending" means the case stands in signoff/pending.
        residual passed 150 uV.
      - Serious
      - Half cell on the search side, flipped at restore (rounding search).
-       The step is now set by a resistor, not temperature: 138 to 175 uV over
-       the corners.
+       The step is now set by a resistor, not temperature: 135 to 184 uV over
+       the corners. One seed of 10 at ss_cold still leaves 170 uV (pending).
      - Row trim_lsb at every corner; residual_offset over 10 seeds at tt and
        ss_cold; meas_search and meas_span test decks.
    * - R3

@@ -70,6 +70,8 @@ stands in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
 | figure | limit | result | run |
 |---|---|---|---|
 | worst settled \|Vsens - Vref\| after calibration, 1 k to 10 MOhm | at most 0.5 mV | 0.053 mV at tt, 0.084 mV at ss_cold | regulate, --corner tt,ss_cold |
+| settled error after calibration, each of 10 seeds at tt | at most 0.5 mV | 0.138 mV worst (sample 10) | regulate, tt, --samples 10 (sign-off run) |
+| input offset left after calibration, 10 seeds at tt and ss_cold | at most 150 uV | 136 uV worst at tt; 170 uV at ss_cold sample 5 (missed, pending) | offset (sign-off run) |
 | enable to calibration done | at most 1000 us | 805 us | regulate, tt and ss_cold |
 | supply current less the sensor's | at most 60 uA | 5.1 uA at tt | regulate, tt |
 | trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 17.15 to 23.6 mV | trim, four corners |
