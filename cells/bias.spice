@@ -26,14 +26,15 @@ XP3  vbl   vbp   vdd vdd sg13_hv_pmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 
 XN3  vbl   vbl   vss vss sg13_hv_nmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 * vbt: the trim DAC's gate line, about 150 pF of unit gates (W=1u L=144u each).
 * A reference diode XP4, W/L = 16u/9u = 256 x (1u/144u), which in weak
-* inversion carries the current of 256 units at the same Vsg, fed with about
-* 27.5 nA (W/L 1/7.3 against the input unit's 1/2), sets about 120 pA a unit.
+* inversion carries the current of 256 units at the same Vsg, fed from XN4
+* (W=3u L=26.5u: 66 um2, so that its mismatch, about 1.6 %, stays inside the
+* 4 % budget of I_lsb's common spread), sets about 120 pA a unit.
 * A diode of identical DAC units would make every ratio a count, but its
 * node settles with C/gm = 0.19 ms at 120 pA a unit, and its own loop through
 * the buffer needed a slew of milliseconds at power-up (doc/design-notes.md):
 * the compact diode is kept, and the temperature drift that its unlike
 * geometry brings is left in the drift bench's figures.
-XN4  vbtr  ibias vss vss sg13_hv_nmos w=1u l=7.3u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XN4  vbtr  ibias vss vss sg13_hv_nmos w=3u l=26.5u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6
 XP4  vbtr  vbtr  vdd vdd sg13_hv_pmos w=16u l=9u ng=2 as=3.2e-12 ad=3.2e-12 ps=19.2e-6 pd=19.2e-6
 * buffer: NMOS pair, PMOS mirror, tail of 10 bias units (1 uA); it senses the
 * gate line at the far end of the array (vbtf, Kelvin). Pair WL = 160 um2 each.

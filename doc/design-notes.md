@@ -278,3 +278,8 @@ short and power-up, have not been run (signoff/pending).
    its sense device is two units, so that the start-up feeds the slow,
    low-current part of the start as well (90 % of the current 54 to 145 us
    after a 10 us ramp, against 82 to 335 us).
+   The compact diode's feed XN4 was the first circuit's 1u x 7.3u: about 5 %
+   of I_lsb's spread on its own, against the 4 % budget of the whole; it is
+   now 3u x 26.5u (66 um2, about 1.6 %). The wider device carried 20 % more at
+   the same W/L (3u x 21.9u), so its length was set by a run (`trim`, four
+   corners: step 131.7 to 186.8 uV, span at least 16.7 mV).
