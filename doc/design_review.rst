@@ -29,7 +29,7 @@ values. "Pending" means the case stands in signoff/pending.
        residual passed 150 uV.
      - Serious
      - Half cell on the search side, flipped at restore (rounding search).
-       The step is now set by a resistor, not temperature: 135 to 184 uV over
+       The step is now set by a resistor, not temperature: 132 to 187 uV over
        the corners. One seed of 10 at ss_cold still leaves 170 uV (pending).
      - Row trim_lsb at every corner; residual_offset over 10 seeds at tt and
        ss_cold; meas_search and meas_span test decks.
@@ -89,8 +89,8 @@ values. "Pending" means the case stands in signoff/pending.
    * - D1
      - With Gm set by a resistor, the slow corners take the largest step.
      - Moderate
-     - Span aimed at 19.5 mV at tt (20.0 as built); half a step at most
-       92 uV, span at least 17.1 mV over the corners (trim bench, schematic).
+     - Span aimed at 19.5 mV at tt (19.8 as built); half a step at most
+       93 uV, span at least 16.7 mV over the corners (trim bench, schematic).
      - Rows trim_lsb, trim_span_lo_budget, trim_span_hi_budget at every
        corner, trim_lsb_spread over 10 seeds. The ss-with-bcs-passives
        crossing is a run outside CI (pending until recorded).

@@ -74,8 +74,8 @@ stands in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
 | input offset left after calibration, 10 seeds at tt and ss_cold | at most 150 uV | 136 uV worst at tt; 170 uV at ss_cold sample 5 (missed, pending) | offset (sign-off run) |
 | enable to calibration done | at most 1000 us | 805 us | regulate, tt and ss_cold |
 | supply current less the sensor's | at most 60 uA | 5.1 uA at tt | regulate, tt |
-| trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 17.15 to 23.6 mV | trim, four corners |
-| trim step | at most 190 uV | 135 to 184 uV | trim, four corners |
+| trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 16.72 to 23.9 mV | trim, four corners |
+| trim step | at most 190 uV | 131.7 to 186.8 uV | trim, four corners |
 | trim gate buffer's phase margin | at least 55 deg | 88.3 to 88.7 deg | biasbuf, four corners |
 | 27 C code held at -40 C / at 85 C | at most 0.25 mV | 0.148 / 0.169 mV, worst of 10 seeds | drift, tt, --samples 10 |
 | -40 C code held at 85 C / 85 C code at -40 C | at most 0.25 mV | 0.31 / 0.32 mV, worst of 10 seeds (missed, pending) | drift, tt, --samples 10 |
