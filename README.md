@@ -66,6 +66,9 @@ All figures are from the **schematic** (nothing is drawn or extracted yet), by
 2026-12-25. The whole sign-off table of a run is signoff's own
 build/signoff/arostat/spec/table.md, which `.ci/run` leaves; every row missed
 stands in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
+The trim reference's feed device was enlarged after the regulate, offset,
+drift, power-up, short and OTA-side runs below (only the trim rows were run
+again); the sign-off run of the commit holds the figures of the final circuit.
 
 | figure | limit | result | run |
 |---|---|---|---|
