@@ -79,6 +79,7 @@ again); the sign-off run of the commit holds the figures of the final circuit.
 | supply current less the sensor's | at most 60 uA | 5.1 uA at tt | regulate, tt |
 | trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 16.72 to 23.9 mV | trim, four corners |
 | trim step | at most 190 uV | 131.7 to 186.8 uV | trim, four corners |
+| common spread of the trim step, sigma over mean of 10 seeds | at most 4 % | 3.6 % | trim, tt, --samples 10 (final circuit) |
 | trim gate buffer's phase margin | at least 55 deg | 88.3 to 88.7 deg | biasbuf, four corners |
 | 27 C code held at -40 C / at 85 C | at most 0.25 mV | 0.148 / 0.169 mV, worst of 10 seeds | drift, tt, --samples 10 |
 | -40 C code held at 85 C / 85 C code at -40 C | at most 0.25 mV | 0.31 / 0.32 mV, worst of 10 seeds (missed, pending) | drift, tt, --samples 10 |
