@@ -10,6 +10,8 @@
 * so that every unit, here and in the copies, sits at the same Vsd
 XPA  pa   vbtail vdd  vdd sg13_hv_pmos w=10u l=2u m=4 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 XPAC vbtail vbcas pa  vdd sg13_hv_pmos w=10u l=2u m=4 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
+* NMOS mirror 1:1, long (L=20u) so that its mismatch and its Vds, which differ
+* between the two sides, move ln 8 little
 XNA  vbtail ng   vss  vss sg13_hv_nmos w=2u l=20u m=4 as=1e-12 ad=1e-12 ps=5e-6 pd=5e-6
 * K side: 32 units, own well on the resistor end so that n is the reference's
 XPB  pb   vbtail rb   rb  sg13_hv_pmos w=10u l=2u m=32 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
