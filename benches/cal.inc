@@ -4,6 +4,9 @@
 * come back through bridges. The including deck defines: the sensor control rctl (its resistance
 * in ohms, as a voltage), en, ovr and the ovr_code bits oc0..oc7 (vddd levels),
 * and the transient.
+* KLU solves the whole regulator's transient about twice as fast as the
+* default sparse solver (.noise benches keep the default, which KLU breaks)
+.option klu
 * supplies ramp together from 0 over 100 us, each with 1 Ohm source resistance
 Vdd   vdds 0 pwl(0 0 100u {vdd})
 Rdd   vdds vdd 1

@@ -24,6 +24,9 @@
 .param tend={seq == 3 ? 4.6m : 3.0m}
 .csparam tend={tend} vddh={vddd/2}
 
+* KLU, as in cal.inc
+.option klu
+
 * supplies behind 1 Ohm
 Vdd   vdds 0 pwl(0 0 {tdd} 0 {tdd1} {vdd1} {tdd2} {vdd})
 Rdd   vdds vdd 1
