@@ -11,13 +11,13 @@ alter Vrefs ac=1
 op
 noise v(top) Vrefs dec 20 0.1 5k
 setplot noise1
-* 20 points a decade from 0.1 Hz: 1 Hz and 1 kHz are points 20 and 80
-let den = onoise_spectrum*1e6
-let f1 = frequency[20]
-let f2 = frequency[80]
-let den_1hz_uv = den[20]
-let den_1khz_uv = den[80]
-print f1 f2 den_1hz_uv den_1khz_uv
+let density_spectrum = onoise_spectrum
+compose density_at values 1 1000
+let density_scale = 1e6
+set density_names = ( den_1hz_uv den_1khz_uv )
+.endc
+.include meas/density.inc
+.control
 setplot noise2
 let noise_uv = onoise_total*1e6
 print noise_uv

@@ -40,17 +40,21 @@ Vd1 d1 0 0.4
 Vd2 d2 0 0.4
 .control
 tran 1u 11m 0 10u
-meas tran if_end find i(vpf) at=1.01m
-meas tran is_end find i(vps) at=11m
-let i90f = 0.9*if_end
-let i90s = 0.9*is_end
-meas tran tf when i(vpf)=i90f cross=1
-meas tran ts when i(vps)=i90s cross=1
-let start_fast_us = tf*1e6
-let start_slow_us = ts*1e6
-let i_fast_na = if_end*1e9
-let i_slow_na = is_end*1e9
-print start_fast_us start_slow_us i_fast_na i_slow_na
+let start_signal = i(vpf)
+let start_from = 0
+let start_final_at = 1.01m
+let start_scale = 1e9
+set start_names = ( start_fast_us i_fast_na )
+.endc
+.include meas/start.inc
+.control
+let start_signal = i(vps)
+let start_final_at = 11m
+set start_names = ( start_slow_us i_slow_na )
+.endc
+.include meas/start.inc
+
+.control
 * Gm of the pair: twice the AC current of one side
 option temp = 27
 ac lin 1 1 1
@@ -64,13 +68,10 @@ option temp = 85
 ac lin 1 1 1
 let ghot = 2*abs(i(vd1))
 set gmhot = "$&ghot"
-let dcold = abs($gmcold/$gm27 - 1)*100
-let dhot = abs($gmhot/$gm27 - 1)*100
-let dd = vector(2)
-let dd[0] = dcold
-let dd[1] = dhot
-let gm_drift_pct = vecmax(dd)
-let gm_us = $gm27*1e6
-print gm_us gm_drift_pct
+let change_reference = $gm27
+compose change_values values $gmcold $gmhot
+let change_scale = 1e6
+set change_names = ( gm_drift_pct gm_us )
 .endc
+.include meas/change.inc
 .end

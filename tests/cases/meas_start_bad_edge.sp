@@ -1,0 +1,13 @@
+* meas_start_bad_edge: must fail, a falling edge from 2 to 1
+Va a 0 pwl(0 2 10m 1 12m 1)
+Ra a 0 1k
+.control
+tran 10u 12m
+let start_signal = v(a)
+let start_from = 0
+let start_final_at = 11m
+let start_scale = 1e3
+set start_names = ( start_us final_mv )
+.endc
+.include ../../benches/meas/start.inc
+.end
