@@ -75,8 +75,8 @@ values. "Pending" means the case stands in signoff/pending.
        early and hold a wrong code with done high.
      - Serious
      - vddgood trips at about 2.75 V rising, 2.60 V falling. Calibration at
-       a held vdd still matched the normal run down to 2.0 V at every corner
-       (on the circuit before the constant-gm bias; not repeated since).
+       a held vdd matches the normal run down to 1.8 V at tt, ss_hot and
+       ff_hot and 2.0 V at ss_cold (present circuit, design note 27).
      - Bench powerup, slow ramp (3 ms to 3.0 V) with the settled-error row;
        bench vddgood for the trips.
    * - C3

@@ -209,11 +209,19 @@ pin falls; rst_n does so at once. Every output is a register.
    of a scratch run), sets that delay. Not fixed (pending): it needs a faster
    path beside the filtered one.
 27. **Lowest supply for calibration.** With vdd_ok forced high in a scratch
-   copy of the regulator at 100 kOhm, calibration at a held vdd then raised to
-   the corner's supply matches the normal run (code 139, same error) down to
-   2.0 V at tt, ss_hot, ss_cold and ff_hot; at 1.8 V the code moves by one or
-   two (ss_cold: to 0), at 1.6 V it is 0. vddgood's rising trip (2.75 V) lies
-   0.75 V above it. These runs were made on the circuit before notes 14 to 21.
+   copy of the regulator at 100 kOhm, the controller calibrated at a held vdd,
+   which was then raised to the corner's supply; the code and the settled
+   error were compared with the same run at the corner's supply (code 127,
+   0.044 to 0.061 mV). At tt, ss_hot and ff_hot calibration matches down to
+   1.8 V (code 127, 126 and 126; 0.050, 0.210 and 0.173 mV); at 1.6 V the
+   code is 0 and the error 17 to 21 mV. At ss_cold it matches down to 2.0 V
+   (code 127, 0.060 mV); at 1.8 V the code is 0 and the error has not
+   settled by 3.5 ms. The likely limit is the benches' 1.74 V threshold,
+   which lies above or close to vdd at 1.6 to 1.8 V; this was not checked.
+   vddgood's rising trip is 2.752 to 2.753 V at the four corners (`signoff
+   sim ... vddgood`), 0.75 V above the lowest working supply at ss_cold and
+   0.95 V at the others. Levels of 2.2 V and above were not run. Schematic,
+   present circuit.
 28. **The comparator bench stopped with 'timestep too small' on vdd** at a
    strobe edge in 2 to 7 of 10 mismatch seeds at tt (with 20 ns edges the
    nominal run too); decoupling, rshunt, slower edges or a strobe without the
