@@ -291,3 +291,38 @@ short and power-up, have not been run (signoff/pending).
    now 3u x 26.5u (66 um2, about 1.6 %). The wider device carried 20 % more at
    the same W/L (3u x 21.9u), so its length was set by a run (`trim`, four
    corners: step 131.7 to 186.8 uV, span at least 16.7 mV).
+
+## Calibration decisions
+
+33. **The last decisions went one code off at ss_cold.** Four of ten seeds at
+   ss_cold ended one code from the nearer one (`signoff sim ... offset
+   --corner ss_cold --samples 10`): samples 3, 4, 5 and 10 left 123, 118,
+   170 and 106 uV, where a DC sweep of the held code on the same seeds (the
+   trim bench's netlist, codes 110 to 150, or 116 to 124 for sample 4) put
+   the nearer code at 73, 70, 12 and 71 uV with a regular step: the search,
+   not the DAC, was off. In sample 5's waveform the OTA output, with Cc open, sat at a rail
+   after a run of like decisions, and the last trial's input of about 76 uV
+   moved it at about 17 mV/us, the pair's current integrated on stage 2's
+   own gate-drain capacitance: at the strobe it was at 1.21 V, short of vthr
+   (1.74 V). Fix: two PMOS diodes in their own wells, switched to vthr by
+   tie (cells/arostat.spice), hold the output within about 0.7 V of vthr in
+   calibration; near the comparator's trip they carry no current, so the
+   trip level does not move. Samples 3, 5 and 10 then land on the nearer
+   code (72, 9.8 and 75 uV). Sample 4 still lands one off (118.2 uV, the
+   worst of the 20 runs at tt and ss_cold): its last input was about 21 uV,
+   too small to carry the output across 0.7 V within W clocks. While the
+   output is clamped the diodes draw up to about 5 uA from vthr, which moved
+   the bench's vthr (10 kOhm source) by up to 51 mV.
+
+## Run time
+
+34. **Clock edges cost half of each whole-regulator run.** Every analog edge
+   of the clock cut the time step of the whole circuit to a fraction of a
+   nanosecond, about 0.35 s of run time an edge: 1.5 ms of the offset bench
+   (ss_cold, sample 5, scratch copies) took 189 s with the clock and 84 s
+   with it stopped. A digital clock (d_osc) removed that cost, but d_cosim
+   cannot step back after a rejected time step, and the run stopped with
+   'timestep too small' at 235 us; the analog clock stays. KLU (`.option klu`
+   in cal.inc and powerup.sp) ran the same 1.5 ms in 80 s, and the offset
+   bench at ss_cold gave the same codes and the same errors within 0.3 uV
+   over 10 seeds.
