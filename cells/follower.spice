@@ -50,8 +50,9 @@ XP1  sd  sd  vdd vdd sg13_hv_pmos w=2u l=2u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4
 XP2  lim sd  vdd vdd sg13_hv_pmos w=8u l=2u as=3.2e-12 ad=3.2e-12 ps=16.8e-6 pd=16.8e-6
 XMR  lim vbl vss vss sg13_hv_nmos w=9u l=4u as=3.6e-12 ad=3.6e-12 ps=19e-6 pd=19e-6
 * lim filter: 0.6 pF (MIM) with about 1.25 MOhm of rhigh in series, a zero
-* near 200 kHz under the limit loop's crossover (about 1.3 MHz). A longer rhigh
-* brings its own pole there (5 MOhm: 35 degrees)
+* near 200 kHz under the limit loop's crossover (1.4 to 1.6 MHz, 45 to 57
+* degrees in a scratch AC run of a held short). A longer rhigh brings its own
+* pole there (5 MOhm: 35 degrees)
 XCL  lim limz cap_cmim w=20u l=20u
 XRZ  limz vss vss rhigh w=0.5u l=460u
 * clamp: W=4u L=0.5u sinks far more than the OTA's 120 nA pull-up once lim rises
