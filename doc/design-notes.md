@@ -201,13 +201,28 @@ pin falls; rst_n does so at once. Every output is a register.
    (scratch DC run of the follower at the four corners). Fix: W from 0.4 to
    0.66 um: 1.84 to 2.73 mA over the corners, and at 1 mA the limit node stays
    within 25 mV of vss (a share of 0.002 to 0.006 %).
-26. **The limit is slow to catch a hard short.** At the onset of a 1 Ohm short
-   with a 100 ns edge the follower passes 16 to 28 mA for about 0.2 us before
-   the limit holds it at 1.85 to 2.74 mA (`signoff sim ... short --at
-   rsens=1e3,1e7`, every corner); the MIM filter on the limit node, which the
-   loop needs for stability (a 5 x 5 um filter was not settled after 3 minutes
-   of a scratch run), sets that delay. Not fixed (pending): it needs a faster
-   path beside the filtered one.
+26. **The limit was slow to catch a hard short.** At the onset of a 1 Ohm
+   short with a 100 ns edge the follower passed 16 to 28 mA for about 0.2 us
+   before the limit held it at 1.85 to 2.74 mA (`signoff sim ... short --at
+   rsens=1e3,1e7`, every corner). The short pulls force down in a few
+   nanoseconds while the sense path carries about 100 nA, so only passive or
+   capacitive paths act that fast, and a second peak came about 0.3 us later,
+   when the OTA's Rz and Cc pulled the gate back up. Attempts, in scratch
+   decks of the regulator held at code 128: a source ballast alone (100 Ohm:
+   6.5 mA, 200 Ohm: 4.4 mA at tt) raises the gate by I R in a held short, and
+   the sensor overshot to 1.17 V on release at 10 MOhm; a 100 Ohm ballast
+   with a plain 1 pF capacitor from the gate to force and a 5 MOhm zero on
+   lim gave 3.7 to 4.4 mA, but the capacitor lifts the gate on release too
+   (1.73 V at 10 MOhm) and the long rhigh put its own pole at the limit
+   loop's crossover (35 degrees). Fix (cells/follower.spice): a 50 Ohm
+   ballast, a one-way gate kick (a 3 pF MIM from force to a diode below the
+   gate, whose 20 nA bias is given back to the gate by a PMOS copy), a 4x
+   mirror with a 1.25 MOhm zero on lim, and a 0.3 pF kick that charges lim
+   on a fast fall of force. `short` at the four corners, 1 kOhm: onset 3.9
+   to 4.4 mA, held 1.9 to 3.1 mA; at tt and 10 MOhm 3.2 mA, release peak
+   1.048 V. The limit loop's margin in a scratch AC run of a held short is
+   45 to 57 degrees (7 before); the main loop's margin is 104 to 110 degrees
+   (`loop`, four corners).
 27. **Lowest supply for calibration.** With vdd_ok forced high in a scratch
    copy of the regulator at 100 kOhm, the controller calibrated at a held vdd,
    which was then raised to the corner's supply; the code and the settled
