@@ -93,7 +93,8 @@ values. "Pending" means the case stands in signoff/pending.
        93 uV, span at least 16.7 mV over the corners (trim bench, schematic).
      - Rows trim_lsb, trim_span_lo_budget, trim_span_hi_budget at every
        corner, trim_lsb_spread over 10 seeds. The ss-with-bcs-passives
-       crossing is a run outside CI (pending until recorded).
+       crossing is a scratch run outside CI (span at least 18.59 mV, step
+       146.4 uV; not yet a row, pending).
    * - D2
      - A PTAT tail against a fixed stage 2 made the systematic offset drift.
      - Serious

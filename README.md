@@ -46,12 +46,12 @@ prints.
 | cells/tailgen.spice | weak-inversion PMOS beta multiplier on rppd and rhigh: Gm = ln(8)/R, flat within 0.6 % from -40 to 85 C; start-up that leaves no zero-current state |
 | cells/trimdac.spice | 8 binary-weighted steered cells (one device a bit, m = 2^k) and a half cell, I_lsb ~120 pA; a copy of the DAC's total current into stage 2 |
 | cells/core.spice | the OTA with its trim array (the block to be drawn) |
-| cells/follower.spice | NMOS follower, tg_fol, pull-down, current limit near 2.5 mA |
+| cells/follower.spice | NMOS follower, tg_fol, pull-down, current limit near 2.5 mA, with a source ballast and two capacitive kicks that catch a short's edge |
 | cells/comparator.spice | preamplifier, StrongARM latch, output inverter on vddd |
 | cells/bias.spice | mirrors from the 1 uA input; the trim reference diode and the buffered gate line of the trim DAC |
 | cells/levelshift.spice, cells/tgate.spice | vddd-to-vdd shifter, hv transmission gate |
 | cells/vdddet.spice, cells/vddgood.spice | vddd-present detector, vdd-good detector |
-| cells/arostat.spice | the analog top: the blocks, 13 shifters with safe-state pulls, tg_tie, tg_run |
+| cells/arostat.spice | the analog top: the blocks, 13 shifters with safe-state pulls, tg_tie, tg_run, and a clamp that holds the OTA output near vthr in calibration |
 | rtl/arostat_ctrl.sv, rtl/arostat_ctrl_cosim.sv | the controller and its d_cosim wrapper |
 | benches/*.sp | whole circuit: regulate, regulate_100meg, offset, powerup, short; held code: loop, trim, noise, drift; blocks: ota, tailgen, biasbuf, levelshift, tgate, comparator, vdddet, vddgood |
 | benches/meas/*.inc | the benches' measurements, each with test decks under tests/cases/meas_*.sp |

@@ -270,15 +270,31 @@ and ff, wcs, 3.6 V, 85 C (vdddet's ramp lag 0.237 V against 0.3 V, the
 smallest margin; ff with wcs equal to ff_hot to four digits). No block needed
 mending.
 
-The benches ota, trim and tailgen ran at the two MOS-against-passives
-crossings on the present circuit (the same kind of scratch configuration,
-`signoff sim ... trim ota tailgen --corner ss_bcs,ff_wcs`): at ss with bcs
-passives the span is 17.57 and 17.44 mV (budget 16.5) and the step 137.3 uV;
-at ff with wcs passives the step is 172.0 uV (half a step 86 uV, budget 95),
-tau1 11.87 us (limit 12, the least margin found), gain 106.1 dB; tailgen
-started on both ramps, its Gm within 0.22 and 0.86 % over temperature. The
-other crossings of these benches, and those of loop, noise, buffer, drift,
-short and power-up, have not been run (signoff/pending).
+The core's, the bias blocks' and the follower's shortest benches (ota, trim,
+tailgen, biasbuf and loop) ran on the present circuit at four crossings, by a
+scratch configuration outside the project with these corners: ss with bcs
+passives at 3.0 V and -40 C, ff with wcs passives at 3.6 V and 85 C, ff at
+3.0 V and 85 C, and ff at 3.6 V and -40 C (`signoff sim xing.toml ota trim
+tailgen biasbuf loop --corner ...`, loop at 1 k, 100 k and 10 MOhm). ss at
+-40 C is the ss_cold corner of every sign-off run.
+
+| bench | ss, bcs | ff, wcs | ff, 3.0 V, 85 C | ff, 3.6 V, -40 C |
+|---|---|---|---|---|
+| ota: gain, crossover, tau1 | 103.9 dB, 3.88 kHz, 8.1 us | 103.9 dB, 2.58 kHz, 11.9 us | 104.3 dB, 3.81 kHz, 8.3 us | 104.4 dB, 3.98 kHz, 9.6 us |
+| trim: span below / above, step | 18.73 / 18.59 mV, 146.4 uV | 21.05 / 20.89 mV, 164.5 uV | 16.98 / 16.85 mV, 132.7 uV | 18.93 / 18.79 mV, 147.9 uV |
+| tailgen: start (10 us / 10 ms ramp), current, Gm change | 141 / 4882 us, 14.0 nA, 0.22 % | 54 / 2059 us, 18.2 nA, 0.86 % | 71 / 2311 us, 22.2 nA, 0.17 % | 98 / 3483 us, 14.0 nA, 0.43 % |
+| biasbuf: phase margin | 88.3 deg | 88.6 deg | 88.6 deg | 88.2 deg |
+| loop: phase margin, 1 k / 100 k / 10 MOhm | 107.7 / 109.8 / 107.3 deg | 105.6 / 107.5 / 105.2 deg | 105.3 / 106.9 / 103.4 deg | 108.3 deg / no operating point |
+
+Every row held where a figure was found. The least margins are tau1 at ff
+with wcs passives (11.9 us against 12) and the span at ff, 3.0 V, 85 C
+(16.85 mV against the 16.5 mV budget). At ff, 3.6 V, -40 C the operating
+point of the held-code benches did not converge with the default solver
+(trim, loop, noise); with KLU (now in trim.sp and loop.sp) trim and the loop
+at 1 kOhm solved, the loop at 100 kOhm and 10 MOhm still did not, and noise
+cannot use KLU, which breaks .noise (signoff/pending). The whole-regulator
+benches (regulate, offset, drift, short, powerup) were not run at the
+crossings.
 
 ## Power-up of the trim reference
 
