@@ -5,9 +5,6 @@
 .include cells.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74 rsens=1e5 code=128
 .include held.inc
-* KLU: with the default solver the operating point did not converge at ff,
-* -40 C, 3.6 V
-.option klu
 Rsl  top sx 1
 Lsv  sx sense 1e6
 Csv  sense ac 1

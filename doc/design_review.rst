@@ -48,11 +48,12 @@ values. "Pending" means the case stands in signoff/pending.
    * - R5
      - A shorted sensor drew tens of mA and was released into 2 to 3 V.
      - Serious
-     - 1:N current limit in the follower, held at 1.9 to 3.1 mA, with a
-       source ballast and two capacitive kicks that catch the short's edge
-       (onset at most 4.4 mA).
-     - Bench short at 1 kOhm: rows on the onset and held current, ripple,
-       release peak and settled error.
+     - 1:N current limit in the follower, held at 1.85 to 2.74 mA. For about
+       0.2 us at the onset of a hard short the follower still passes 16.8 to
+       21.4 mA; three attempts at a faster path are in design note 26
+       (pending).
+     - Bench short at 1 kOhm: rows on the held current, ripple, release
+       peak and settled error (met); the onset peak row is pending.
    * - R6
      - The block diagram drew vref into inn and tg_tie into inp.
      - Minor

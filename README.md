@@ -46,7 +46,7 @@ prints.
 | cells/tailgen.spice | weak-inversion PMOS beta multiplier on rppd and rhigh: Gm = ln(8)/R, flat within 0.6 % from -40 to 85 C; start-up that leaves no zero-current state |
 | cells/trimdac.spice | 8 binary-weighted steered cells (one device a bit, m = 2^k) and a half cell, I_lsb ~120 pA; a copy of the DAC's total current into stage 2 |
 | cells/core.spice | the OTA with its trim array (the block to be drawn) |
-| cells/follower.spice | NMOS follower, tg_fol, pull-down, current limit near 2.5 mA, with a source ballast and two capacitive kicks that catch a short's edge |
+| cells/follower.spice | NMOS follower, tg_fol, pull-down, current limit near 2.5 mA |
 | cells/comparator.spice | preamplifier, StrongARM latch, output inverter on vddd |
 | cells/bias.spice | mirrors from the 1 uA input; the trim reference diode and the buffered gate line of the trim DAC |
 | cells/levelshift.spice, cells/tgate.spice | vddd-to-vdd shifter, hv transmission gate |

@@ -201,28 +201,32 @@ pin falls; rst_n does so at once. Every output is a register.
    (scratch DC run of the follower at the four corners). Fix: W from 0.4 to
    0.66 um: 1.84 to 2.73 mA over the corners, and at 1 mA the limit node stays
    within 25 mV of vss (a share of 0.002 to 0.006 %).
-26. **The limit was slow to catch a hard short.** At the onset of a 1 Ohm
-   short with a 100 ns edge the follower passed 16 to 28 mA for about 0.2 us
-   before the limit held it at 1.85 to 2.74 mA (`signoff sim ... short --at
+26. **The limit is slow to catch a hard short.** At the onset of a 1 Ohm
+   short with a 100 ns edge the follower passes 16 to 28 mA for about 0.2 us
+   before the limit holds it at 1.85 to 2.74 mA (`signoff sim ... short --at
    rsens=1e3,1e7`, every corner). The short pulls force down in a few
    nanoseconds while the sense path carries about 100 nA, so only passive or
-   capacitive paths act that fast, and a second peak came about 0.3 us later,
-   when the OTA's Rz and Cc pulled the gate back up. Attempts, in scratch
-   decks of the regulator held at code 128: a source ballast alone (100 Ohm:
-   6.5 mA, 200 Ohm: 4.4 mA at tt) raises the gate by I R in a held short, and
-   the sensor overshot to 1.17 V on release at 10 MOhm; a 100 Ohm ballast
-   with a plain 1 pF capacitor from the gate to force and a 5 MOhm zero on
-   lim gave 3.7 to 4.4 mA, but the capacitor lifts the gate on release too
-   (1.73 V at 10 MOhm) and the long rhigh put its own pole at the limit
-   loop's crossover (35 degrees). Fix (cells/follower.spice): a 50 Ohm
-   ballast, a one-way gate kick (a 3 pF MIM from force to a diode below the
-   gate, whose 20 nA bias is given back to the gate by a PMOS copy), a 4x
-   mirror with a 1.25 MOhm zero on lim, and a 0.3 pF kick that charges lim
-   on a fast fall of force. `short` at the four corners, 1 kOhm: onset 3.9
-   to 4.4 mA, held 1.9 to 3.1 mA; at tt and 10 MOhm 3.2 mA, release peak
-   1.048 V. The limit loop's margin in a scratch AC run of a held short is
-   45 to 57 degrees (7 before); the main loop's margin is 104 to 110 degrees
-   (`loop`, four corners).
+   capacitive paths act that fast, and a second peak comes about 0.3 us
+   later, when the OTA's Rz and Cc pull the gate back up. Three attempts, in
+   scratch decks of the regulator held at code 128 and then in the short
+   bench: (1) a source ballast alone (100 Ohm: 6.5 mA, 200 Ohm: 4.4 mA at
+   tt) raises the gate by I R in a held short, and the sensor overshot to
+   1.17 V on release at 10 MOhm; (2) a 100 Ohm ballast with a plain 1 pF
+   capacitor from the gate to force and a 5 MOhm zero on lim gave 3.7 to
+   4.4 mA, but the capacitor lifts the gate on release too (1.73 V at
+   10 MOhm) and the long rhigh put its own pole at the limit loop's
+   crossover (35 degrees); (3) a 50 Ohm ballast, a one-way gate kick (3 pF
+   from force to a diode below the gate, its 20 nA given back by a PMOS
+   copy), a 4x mirror with a 1.25 MOhm zero on lim and a 0.3 pF kick that
+   charges lim met every short row at the four corners (onset 3.9 to 4.4 mA,
+   held 1.9 to 3.1 mA; `short`, 1 kOhm) and the loop's margin (104 to 110
+   degrees), but in the sign-off run on a clean clone the operating points
+   of the ota bench (tt, ss_cold) and of 6 of 10 drift seeds no longer
+   converged. Scratch copies of the ota bench at tt converged with the gate
+   kick removed, or the lim kick removed, or the ballast removed; with the
+   gate kick the OTA's gain was 104.4 dB against 107.0 without it. The third
+   attempt was set aside, the first circuit's limit stays, and the onset row
+   is pending.
 27. **Lowest supply for calibration.** With vdd_ok forced high in a scratch
    copy of the regulator at 100 kOhm, the controller calibrated at a held vdd,
    which was then raised to the corner's supply; the code and the settled
@@ -280,21 +284,22 @@ tailgen biasbuf loop --corner ...`, loop at 1 k, 100 k and 10 MOhm). ss at
 
 | bench | ss, bcs | ff, wcs | ff, 3.0 V, 85 C | ff, 3.6 V, -40 C |
 |---|---|---|---|---|
-| ota: gain, crossover, tau1 | 103.9 dB, 3.88 kHz, 8.1 us | 103.9 dB, 2.58 kHz, 11.9 us | 104.3 dB, 3.81 kHz, 8.3 us | 104.4 dB, 3.98 kHz, 9.6 us |
+| ota: gain, crossover, tau1 | 106.7 dB, 3.88 kHz, 8.1 us | 106.2 dB, 2.58 kHz, 11.9 us | 106.5 dB, 3.81 kHz, 8.3 us | 107.2 dB, 3.98 kHz, 9.6 us |
 | trim: span below / above, step | 18.73 / 18.59 mV, 146.4 uV | 21.05 / 20.89 mV, 164.5 uV | 16.98 / 16.85 mV, 132.7 uV | 18.93 / 18.79 mV, 147.9 uV |
 | tailgen: start (10 us / 10 ms ramp), current, Gm change | 141 / 4882 us, 14.0 nA, 0.22 % | 54 / 2059 us, 18.2 nA, 0.86 % | 71 / 2311 us, 22.2 nA, 0.17 % | 98 / 3483 us, 14.0 nA, 0.43 % |
 | biasbuf: phase margin | 88.3 deg | 88.6 deg | 88.6 deg | 88.2 deg |
-| loop: phase margin, 1 k / 100 k / 10 MOhm | 107.7 / 109.8 / 107.3 deg | 105.6 / 107.5 / 105.2 deg | 105.3 / 106.9 / 103.4 deg | 108.3 deg / no operating point |
+| loop: phase margin, 1 k / 100 k / 10 MOhm | 108.7 / 109.8 / 107.4 deg | 106.6 / 107.6 / 105.2 deg | 106.1 / 107.0 / 103.5 deg | 109.2 deg / no operating point |
 
 Every row held where a figure was found. The least margins are tau1 at ff
 with wcs passives (11.9 us against 12) and the span at ff, 3.0 V, 85 C
 (16.85 mV against the 16.5 mV budget). At ff, 3.6 V, -40 C the operating
-point of the held-code benches did not converge with the default solver
-(trim, loop, noise); with KLU (now in trim.sp and loop.sp) trim and the loop
-at 1 kOhm solved, the loop at 100 kOhm and 10 MOhm still did not, and noise
-cannot use KLU, which breaks .noise (signoff/pending). The whole-regulator
-benches (regulate, offset, drift, short, powerup) were not run at the
-crossings.
+point of the held-code benches did not converge with the default solver for
+trim, the loop at 100 kOhm and 10 MOhm, and noise (at 100 kOhm). With KLU
+(now in trim.sp) trim solved; the loop at 100 kOhm and 10 MOhm did not solve
+with KLU either (and KLU broke the loop at those loads at every corner in a
+sign-off run, so the loop keeps the default solver), and noise cannot use
+KLU, which breaks .noise (signoff/pending). The whole-regulator benches
+(regulate, offset, drift, short, powerup) were not run at the crossings.
 
 ## Power-up of the trim reference
 
