@@ -106,16 +106,18 @@ values. "Pending" means the case stands in signoff/pending.
      - Copies of the trim current between unlike geometries moved I_lsb with
        temperature.
      - Serious
-     - Not fixed. A reference of identical units (a stack of input units into
-       a diode of DAC units) was built and then set aside: its node settles
-       in milliseconds at power-up, and the first calibration after power-up
-       went wrong. The compact reference diode stays (pending).
-     - Bench drift; doc/design-notes.md note 32.
+     - Not fixed as proposed. A reference of identical units (a stack of
+       input units into a diode of DAC units) was built and then set aside:
+       its node settles in milliseconds at power-up, and the first
+       calibration after power-up went wrong (design note 32). The compact
+       reference diode stays; what its geometry adds is inside the drift
+       figures, which meet the budget (0.241 mV worst over 10 seeds).
+     - Bench drift, all six rows over 10 seeds at tt.
    * - D4
      - The budgets did not close across a temperature swing: calibration at
        one end and running at the other.
      - Serious
-     - Drift budgeted at 0.25 mV both ways. Met for 27 C held at either end
-       and for the supply; the full swings give 0.28 mV at worst over 10
-       seeds (pending).
+     - Drift budgeted at 0.25 mV both ways, met: -40 C code at 85 C 0.217 mV,
+       85 C code at -40 C 0.241 mV, worst of 10 seeds (sign-off run on a
+       clean clone, schematic).
      - Rows drift_up and drift_down over 10 seeds at tt.

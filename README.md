@@ -61,35 +61,42 @@ its cause and fix is there too, and doc/design_review.rst is the review table.
 
 ## Results
 
-All figures are from the **schematic** (nothing is drawn or extracted yet), by
-`signoff sim signoff/arostat.toml BENCH` on the committed circuit, on
-2026-12-25. The whole sign-off table of a run is signoff's own
-build/signoff/arostat/spec/table.md, which `.ci/run` leaves; every row missed
-stands in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
-The trim reference's feed device was enlarged after the regulate, offset,
-drift, power-up, short and OTA-side runs below (only the trim rows were run
-again); the sign-off run of the commit holds the figures of the final circuit.
+All figures are from the **schematic** (nothing is drawn or extracted yet).
+They come from the sign-off run of `.ci/run` on a clean clone of commit
+b012a22 (`signoff run signoff/arostat.toml`, SIGNOFF OPEN, make test in
+1821 s on 8 cores); the circuit and the benches have not changed since. The
+whole table of a run is signoff's own build/signoff/arostat/spec/table.md,
+which `.ci/run` leaves; every row missed stands in signoff/pending with its
+reason. Only SIGNOFF PASS is signed off.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| worst settled \|Vsens - Vref\| after calibration, 1 k to 10 MOhm | at most 0.5 mV | 0.053 mV at tt, 0.084 mV at ss_cold | regulate, --corner tt,ss_cold |
-| settled error after calibration, each of 10 seeds at tt | at most 0.5 mV | 0.138 mV worst (sample 10) | regulate, tt, --samples 10 (sign-off run) |
-| input offset left after calibration, 10 seeds at tt and ss_cold | at most 150 uV | 136 uV worst at tt; 170 uV at ss_cold sample 5 (missed, pending) | offset (sign-off run) |
-| enable to calibration done | at most 1000 us | 805 us | regulate, tt and ss_cold |
+| worst settled \|Vsens - Vref\| after calibration, 1 k to 10 MOhm | at most 0.5 mV | 0.045 to 0.085 mV over the four corners | regulate |
+| the same, each of 10 seeds at tt | at most 0.5 mV | 0.055 mV worst (sample 4) | regulate, tt, 10 seeds |
+| settled error at 100 MOhm | at most 0.5 mV | 0.051 mV | regulate_100meg, tt |
+| input offset left after calibration, 10 seeds at tt and ss_cold | at most 150 uV | 118.2 uV worst (ss_cold, sample 4) | offset |
+| enable to calibration done | at most 1000 us | 805 us | regulate |
 | supply current less the sensor's | at most 60 uA | 5.1 uA at tt | regulate, tt |
-| trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 16.72 to 23.9 mV | trim, four corners |
+| trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 16.72 to 23.90 mV | trim, four corners |
 | trim step | at most 190 uV | 131.7 to 186.8 uV | trim, four corners |
-| common spread of the trim step, sigma over mean of 10 seeds | at most 4 % | 3.6 % | trim, tt, --samples 10 (final circuit) |
+| common spread of the trim step, sigma over mean of 10 seeds | at most 4 % | 3.6 % | trim, tt, 10 seeds |
+| OTA gain / crossover / tau1 | 86 dB / 8 kHz / 12 us | 106.5 to 107.0 dB / 2.5 to 3.9 kHz / 9.6 to 10.1 us | ota, four corners |
+| loop phase margin at 1 k, 100 k, 10 MOhm / at 100 MOhm | at least 55 / 45 deg | 104.2 to 109.7 / 86.7 deg | loop |
 | trim gate buffer's phase margin | at least 55 deg | 88.3 to 88.7 deg | biasbuf, four corners |
-| 27 C code held at -40 C / at 85 C | at most 0.25 mV | 0.148 / 0.169 mV, worst of 10 seeds | drift, tt, --samples 10 |
-| -40 C code held at 85 C / 85 C code at -40 C | at most 0.25 mV | 0.31 / 0.32 mV, worst of 10 seeds (missed, pending) | drift, tt, --samples 10 |
-| 3.3 V code held at 3.0 V / 3.6 V | at most 0.25 mV | 0.013 / 0.017 mV | drift, tt, --samples 10 |
-| power-up with vdd 1 ms after vddd: settled error, sensor peak | 0.5 mV, 1.1 V | 0.042 mV, 1.0001 V | powerup, ss_cold, seq=2 |
-| constant-gm bias start after a 10 us ramp | at most 500 us | 54 to 145 us | tailgen, four corners |
+| 27 C code held at -40 C / at 85 C | at most 0.25 mV | 0.113 / 0.131 mV, worst of 10 seeds | drift, tt, 10 seeds |
+| -40 C code held at 85 C / 85 C code at -40 C | at most 0.25 mV | 0.217 / 0.241 mV, worst of 10 seeds | drift, tt, 10 seeds |
+| 3.3 V code held at 3.0 V / 3.6 V | at most 0.25 mV | 0.006 / 0.011 mV | drift, tt, 10 seeds |
+| power-up, three sequences: sensor peak, settled error | 1.1 V, 0.5 mV | 1.062 V, 0.139 mV worst | powerup, four corners |
+| shorted sensor: onset peak / held current | 5 mA / 5 mA | 16.8 to 21.4 mA (missed, pending) / 2.0 to 4.1 mA | short, four corners, 1 kOhm |
+| shorted sensor: release peak, settled error 2 ms later | 1.1 V, 0.5 mV | 1.0001 V, 0.059 mV | short, four corners |
+| constant-gm bias start after a 10 us ramp | at most 500 us | 54 to 140 us | tailgen, four corners |
 | pair's Gm change over -40 to 85 C | at most 1.5 % | 0.43 to 0.60 % | tailgen, four corners |
-| OTA gain / crossover / tau1 | 86 dB / 8 kHz / 12 us | 106.5 to 107.1 dB / 2.4 to 3.8 kHz / 9.8 to 10.5 us | ota, four corners (before the last change of the trim reference) |
-| loop phase margin at 1 k, 100 k, 10 MOhm | at least 55 deg | 100.9 to 104.3 deg | loop, four corners (same) |
-| sensor-voltage noise, 0.1 Hz to 5 kHz (.noise estimate) | at most 30 uV rms | 20.9 to 27.7 uV | noise, four corners (same) |
+| sensor-voltage noise, 0.1 Hz to 5 kHz (.noise estimate) | at most 30 uV rms | 20.1 to 26.3 uV | noise, four corners, 1 k, 100 k, 10 MOhm |
+| comparator offset, 10 seeds | at most 50 mV | 7 mV worst | comparator, tt, 10 seeds |
+
+The crossings of the specification's ranges (ss or ff MOS against bcs or wcs
+passives, ff at 3.0 V and 85 C, ff at 3.6 V and -40 C) are scratch runs
+outside CI, recorded in doc/design-notes.md.
 
 ## Make targets
 

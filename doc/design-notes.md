@@ -140,9 +140,11 @@ pin falls; rst_n does so at once. Every output is a register.
    current (16 devices, W=1u L=9u, on vbt) into M5's drain. Worst of 10 seeds:
    drift_up_mv 0.280, drift_down_mv 0.276 (sample 7, raw offset +2.5 mV);
    cold and hot 0.147 and 0.130 mV, supply 0.005 mV. Still above the 0.25 mV
-   budget for the two full swings (pending). What is left grows with a
-   positive raw offset (about 0.07 mV a mV) and is small for negative ones;
-   its source was not found.
+   budget for the two full swings then. What is left grows with a positive
+   raw offset (about 0.07 mV a mV) and is small for negative ones; its source
+   was not found. After the compact reference's feed device was enlarged
+   (note 32), the sign-off run on a clean clone gave 0.217 mV (up) and
+   0.241 mV (down), worst of 10 seeds, within the budget.
 18. **Noise of the first circuit.** The short-L NMOS load's flicker gave
    30.4 uV rms from 0.1 Hz to 5 kHz at tt (9.0 uV/rtHz at 1 Hz) and 34.2 at
    ss_hot (`signoff sim ... noise`). A wider load cut it to 24 uV but took
@@ -317,7 +319,7 @@ KLU, which breaks .noise (signoff/pending). The whole-regulator benches
    still 0.5 V off at 400 us (waveform of regulate at tt). Fix: the compact
    reference diode of the first circuit (W/L 16u/9u, 0.7 pF), fed with 27.5
    nA; the temperature drift that its unlike geometry brings (review case
-   D3) is left in the drift figures and in signoff/pending. tailgen's
+   D3) is left in the drift figures. tailgen's
    start-up was made faster at the same time: its keeper now gives 8 nA and
    its sense device is two units, so that the start-up feeds the slow,
    low-current part of the start as well (90 % of the current 54 to 145 us
