@@ -23,12 +23,11 @@ XCMP  out vthr strh strhb cmp vbc vdd vddd vss comparator
 * input switches: tg_tie (on in calibration), tg_run (on in run)
 XTIE  vref  inn tieh tiehb vdd vss tgate
 XRUN  sense inn tiehb tieh vdd vss tgate
-* calibration clamp: with tie high the OTA output is held within about 0.7 V of
-* vthr, so that a small input of the last decisions moves it across vthr within
-* W clocks; unclamped it sat at a rail and the Miller integration of stage 2
-* took longer than W clocks to cross (one code off at ss_cold). Near the
-* comparator's trip the diodes carry no current, so the trip level is unmoved.
-* Own wells (body on source) keep the clamp level free of body effect.
+* calibration clamp: while tie is high the OTA output stays within about 0.7 V
+* of vthr, so a small input in the last decisions still crosses vthr within W
+* clocks (from a rail it did not, and the search ended one code off at
+* ss_cold). The diodes carry no current at the comparator's trip. Own wells
+* keep the clamp level free of body effect.
 XCLT  vthr  ocl tieh tiehb vdd vss tgate
 XCLU  ocl ocl out out sg13_hv_pmos w=1u l=1u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=3e-6
 XCLD  out out ocl ocl sg13_hv_pmos w=1u l=1u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=3e-6
