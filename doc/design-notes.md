@@ -364,9 +364,10 @@ KLU, which breaks .noise (signoff/pending). The whole-regulator benches
    in cal.inc and powerup.sp) ran the same 1.5 ms in 80 s, and the offset
    bench at ss_cold gave the same codes and the same errors within 0.3 uV
    over 10 seeds. `.ci/run` on a clean clone then took 1821 s and, on the
-   same circuit, 1925 s on 8 cores of this machine (3026 s before), still
-   over the 30 minutes aimed at. The
-   whole-regulator benches cannot be cut shorter: in regulate at ss_cold the
-   10 k, 100 k and 1 MOhm steps settle to within 30 uV only at the end of
-   their 1 ms, and the 10 MOhm step after about 1.1 ms of its 1.5 ms (scratch
-   copies of the four corners' runs with the waveform written).
+   same circuit, 1925 s on 8 cores of this machine, still over the 30
+   minutes aimed at (the project's CI took 2458 s on the circuit before these
+   changes). The whole-regulator benches cannot be cut shorter: in regulate
+   at ss_cold the 10 k, 100 k and 1 MOhm steps settle to within 30 uV only at
+   the end of their 1 ms, and the 10 MOhm step after about 1.1 ms of its
+   1.5 ms (scratch copies of the four corners' runs with the waveform
+   written).
