@@ -338,11 +338,11 @@ KLU, which breaks .noise (signoff/pending). The whole-regulator benches
    170 and 106 uV, where a DC sweep of the held code on the same seeds (the
    trim bench's netlist, codes 110 to 150, or 116 to 124 for sample 4) put
    the nearer code at 73, 70, 12 and 71 uV with a regular step: the search,
-   not the DAC, was off. In sample 5's waveform the OTA output, with Cc open, sat at a rail
-   after a run of like decisions, and the last trial's input of about 76 uV
-   moved it at about 17 mV/us, the pair's current integrated on stage 2's
-   own gate-drain capacitance: at the strobe it was at 1.21 V, short of vthr
-   (1.74 V). Fix: two PMOS diodes in their own wells, switched to vthr by
+   not the DAC, was off. In sample 5's waveform the OTA output, with Cc
+   open, sat at a rail after a run of like decisions, and the last trial's
+   input of about 76 uV moved it at about 17 mV/us, the pair's current
+   integrated on stage 2's own gate-drain capacitance: at the strobe it was
+   at 1.21 V, short of vthr (1.74 V). Fix: two PMOS diodes in their own wells, switched to vthr by
    tie (cells/arostat.spice), hold the output within about 0.7 V of vthr in
    calibration; near the comparator's trip they carry no current, so the
    trip level does not move. Samples 3, 5 and 10 then land on the nearer
