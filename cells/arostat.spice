@@ -26,9 +26,12 @@ XRUN  sense inn tiehb tieh vdd vss tgate
 * calibration clamp: while tie is high the OTA output stays within about 0.7 V
 * of vthr, so a small input in the last decisions still crosses vthr within W
 * clocks (from a rail it did not, and the search ended one code off at
-* ss_cold). The diodes carry no current at the comparator's trip. Own wells
-* keep the clamp level free of body effect.
+* ss_cold). The diodes carry no current at the comparator's trip; while they
+* clamp they draw up to about 5 uA from vthr. In run the open switch leaves
+* only leakage on out.
 XCLT  vthr  ocl tieh tiehb vdd vss tgate
+* W/L = 1: about 0.7 V at the 0.1 to 5 uA of a clamp, and a few fF on out;
+* own wells (body on source) keep the level free of body effect
 XCLU  ocl ocl out out sg13_hv_pmos w=1u l=1u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=3e-6
 XCLD  out out ocl ocl sg13_hv_pmos w=1u l=1u as=0.5e-12 ad=0.5e-12 ps=3e-6 pd=3e-6
 * supervisors: vdd-good (trip with hysteresis, shifted down to vddd) and vddd-present
