@@ -51,7 +51,7 @@ prints.
 | cells/bias.spice | mirrors from the 1 uA input; the trim reference diode and the buffered gate line of the trim DAC |
 | cells/levelshift.spice, cells/tgate.spice | vddd-to-vdd shifter, hv transmission gate |
 | cells/vdddet.spice, cells/vddgood.spice | vddd-present detector, vdd-good detector |
-| cells/arostat.spice | the analog top: the blocks, 13 shifters with safe-state pulls, tg_tie, tg_run, and a clamp that holds the OTA output near vthr in calibration |
+| cells/arostat.spice | the analog top: the blocks, 13 shifters with safe-state pulls, tg_tie, tg_run, and a clamp that holds the OTA output near vthr in calibration (it draws up to about 5 uA from vthr while it clamps) |
 | rtl/arostat_ctrl.sv, rtl/arostat_ctrl_cosim.sv | the controller and its d_cosim wrapper |
 | benches/*.sp | whole circuit: regulate, regulate_100meg, offset, powerup, short; held code: loop, trim, noise, drift; blocks: ota, tailgen, biasbuf, levelshift, tgate, comparator, vdddet, vddgood |
 | benches/meas/*.inc | the benches' measurements, each with test decks under tests/cases/meas_*.sp |
