@@ -65,7 +65,8 @@ All figures are from the **schematic** (nothing is drawn or extracted yet).
 They come from the sign-off run of `.ci/run` on a clean clone of commit
 b012a22 (`signoff run signoff/arostat.toml`, SIGNOFF OPEN, make test in
 1821 s on 8 cores); the circuit and the benches have not changed since, and a
-second run on 09549ec gave the same verdict in 1925 s. The
+second run on 09549ec and a third on 7210322 gave the same verdict in 1925 s
+and 1405 s. The
 whole table of a run is signoff's own build/signoff/arostat/spec/table.md,
 which `.ci/run` leaves; every row missed stands in signoff/pending with its
 reason. Only SIGNOFF PASS is signed off.

@@ -363,10 +363,10 @@ KLU, which breaks .noise (signoff/pending). The whole-regulator benches
    'timestep too small' at 235 us; the analog clock stays. KLU (`.option klu`
    in cal.inc and powerup.sp) ran the same 1.5 ms in 80 s, and the offset
    bench at ss_cold gave the same codes and the same errors within 0.3 uV
-   over 10 seeds. `.ci/run` on a clean clone then took 1821 s and, on the
-   same circuit, 1925 s on 8 cores of this machine, still over the 30
-   minutes aimed at (the project's CI took 2458 s on the circuit before these
-   changes). The whole-regulator benches cannot be cut shorter: in regulate
+   over 10 seeds. `.ci/run` on a clean clone then took 1821, 1925 and 1405 s
+   in three runs of the same circuit on 8 cores of this machine, around the
+   30 minutes aimed at (the project's CI took 2458 s on the circuit before
+   these changes). The whole-regulator benches cannot be cut shorter: in regulate
    at ss_cold the 10 k, 100 k and 1 MOhm steps settle to within 30 uV only at
    the end of their 1 ms, and the 10 MOhm step after about 1.1 ms of its
    1.5 ms (scratch copies of the four corners' runs with the waveform
