@@ -20,8 +20,11 @@ XS4 n4 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=16  as=0.4e-12 ad=0.4e-12 ps=2.8e-
 XS5 n5 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=32  as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 XS6 n6 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=64  as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 XS7 n7 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=128 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-* half cell: the unit with twice the length carries I_lsb/2 in weak inversion
-XSH nh vbt vdd vdd sg13_hv_pmos w=1u l=288u m=1   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+* half cell: two units in series carry I_lsb/2 in weak inversion, as one
+* device of twice the length would; drawn from the array's own unit so that
+* it matches the bits
+XSH1 nhs vbt vdd vdd sg13_hv_pmos w=1u l=144u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSH2 nh vbt nhs vdd sg13_hv_pmos w=1u l=144u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 * steering pairs
 XB0 lb t0b n0 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XA0 la t0  n0 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
