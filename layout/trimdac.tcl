@@ -166,7 +166,7 @@ proc trimdac {} {
     # top region levels
     set ytop [dac::row_y $rows]
     set yfan [expr {$ytop + 2.1}]
-    set yla [expr {$yfan + 7.2}]
+    set yla [expr {$yfan + 8.0}]
     set ylb [expr {$yla + 0.8}]
     set ysw [expr {$ytop + 12.1}]
     set ys2 [expr {$ysw + 1.6}]
