@@ -1,8 +1,7 @@
 # trim DAC: two columns of W=1u L=144u units on either side of a channel of
-# bit tracks, the steering pairs and the stage-2 copy above them, one nwell at
-# vdd with an n-tap ring, and a p-tap ring (vss) round the block.
-# Needs lib.tcl. Metal2 runs horizontal in the array, Metal3 vertical,
-# Metal4 horizontal; vias are painted last so that no metal paints over them.
+# bit tracks, with the steering pairs and the stage-2 copy above them. Uses
+# lib.tcl. Metal2 runs horizontal in the array, Metal3 vertical and Metal4
+# horizontal. Vias are painted last so that no later metal paints over them.
 
 namespace eval dac {
     variable pitch 1.8
@@ -122,7 +121,6 @@ proc dac::unit {cell col r what} {
 }
 
 proc trimdac {} {
-    set pitch $dac::pitch
     set xl $dac::xl
     set xr $dac::xr
     set width $dac::width
