@@ -4,6 +4,10 @@
 
 SIGNOFF  ?= signoff
 CONFIG   := signoff/arostat.toml
+CORE_CONFIG := signoff/arostat_core.toml
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 NGSPICE  ?= ngspice
 VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
 CTRL_SV  := rtl/arostat_ctrl_cosim.sv rtl/arostat_ctrl.sv
@@ -11,7 +15,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot
 SEEDS    ?= 10
 JOBS     ?= $(shell nproc)
 
-.PHONY: all typ corners mc cal test ctrl_smoke meas_test cosim core lvs pex model calsweep flow datasheet clean
+.PHONY: all typ corners mc cal test ctrl_smoke meas_test cosim core lvs pex layout_png model calsweep flow datasheet clean
 
 all: test
 
@@ -69,13 +73,41 @@ cal: cosim
 
 # The README's test command: the controller's smoke test, the measurements'
 # test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
-test: cosim ctrl_smoke
+test: cosim ctrl_smoke core pex
 	$(MAKE) -j 2 meas_test
+	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-# Not built yet: each stops with a message and a non-zero exit.
-core lvs pex:
-	@echo "make $@: the drawn core (layout/core.tcl, Magic) is not built yet; see signoff/pending" >&2; exit 2
+# The drawn core: Magic runs layout/core.tcl and writes the GDS of the DAC, the
+# OTA and the core; EXTBlock is then added over the rppd bodies, which Magic's
+# writer leaves out.
+LAYOUT_SRC := layout/core.tcl layout/lib.tcl layout/ota.tcl layout/trimdac.tcl layout/extblock.py
+LAYOUT_GDS := build/layout/trimdac.gds build/layout/ota.gds build/layout/core.gds
+core: $(LAYOUT_GDS)
+$(LAYOUT_GDS) &: $(LAYOUT_SRC)
+	@mkdir -p build/layout && rm -f $(LAYOUT_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null
+	@if grep -q "^Error\|invalid command\|can't read" build/layout/core.log; then grep "^Error\|invalid command\|can't read" build/layout/core.log; exit 1; fi
+	@for f in $(LAYOUT_GDS); do [ -s $$f ] || { echo "make core: $$f was not written, see build/layout/core.log" >&2; exit 1; }; done
+	@grep " um$$" build/layout/core.log
+	$(PYTHON) layout/extblock.py build/layout/ota.gds
+	$(PYTHON) layout/extblock.py build/layout/core.gds
+
+# LVS of the three cells (signoff extract: Magic and netgen); then the core's
+# C-only extraction with each device's fingers merged back (layout/pex.py),
+# the netlist that the benches simulate, and the wiring on the nodes that
+# matter most.
+lvs: core
+	$(SIGNOFF) extract $(CORE_CONFIG) core ota trimdac
+pex: build/layout/core_pex.spice
+build/layout/core_pex.spice: $(LAYOUT_GDS) layout/pex.py cells/core.spice cells/ota.spice cells/trimdac.spice
+	$(SIGNOFF) extract $(CORE_CONFIG) core
+	$(PYTHON) layout/pex.py build/extracted/core.spice $@ la lb n5 xota_ra xota_ca xota_cb out vbt
+
+# The layout picture in doc/ (committed; made by this target alone).
+layout_png: build/layout/core.gds layout/render.py
+	$(PYTHON) layout/render.py build/layout/core.gds doc/core.png
+
 model calsweep:
 	@echo "make $@: the real-number model (model/arostat_model.sv) is not built yet; see signoff/pending" >&2; exit 2
 flow:

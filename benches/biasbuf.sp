@@ -1,5 +1,6 @@
 * biasbuf: loop gain of the trim DAC's gate buffer in the bias block, driving
-* the DAC's 256 unit gates (about 150 pF) at code 128. The loop is cut at the
+* the core's gate line vbt (the DAC's 257 unit gates, about 150 pF, and the
+* line's wiring) at code 128. The loop is cut at the
 * buffer's sense input vbtf: 1 MH from vbt closes it at DC, 1 F from the AC
 * source drives it. T = -v(vbt)/v(vbtf); pm_deg = 180 + phase(T) where |T| = 1.
 .include cells.inc
@@ -9,16 +10,15 @@ Rdd   vdds vdd 1
 Ibias vdd ibias 1u
 Ribias vdd ibias 1g
 XB ibias vbp vbn vbc vbt vbtf vbl vdd 0 bias
-* the DAC at code 128 (vdd levels after the shifters), its outputs at la and
-* lb's (and stage 2's) level, modelled by sources
+XTG vbtail vbcas vbp vdd 0 tailgen
+* the core at code 128 (vdd levels after the shifters), its OTA a unity-gain
+* follower of 1.0 V with Cc closed, so that la and lb sit at their levels
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Vla la 0 0.45
-Vlb lb 0 0.45
-Vs2 s2 0 0.45
-XD la lb s2 lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbt vdd 0 trimdac
-* gate line wiring across the array
-Cwvbt vbt 0 100f
+Vref ref 0 1.0
+XC ref out out hi lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vbtail vbcas vbt vdd 0 core
+* the beta multiplier also has a state with no current
+.nodeset v(vbtail)={vdd-0.53} v(vbcas)={vdd-0.78}
 Lsv  vbt vbtf 1e6
 Csv  vbtf ac 1
 Vac  ac 0 dc 0 ac 1

@@ -1,7 +1,8 @@
 * ota: the core (OTA with its trim array) open loop at code 128, loaded by the
 * follower (driving 100 kOhm and 10 pF of lead) and by the comparator.
-* DC servo: inn is fed by 1 MH from (out - (vthr_v - 1.0)) and by 1 F from the AC
-* source, so at DC the output sits at the threshold level and at AC the loop is open.
+* DC servo: inn follows, through a unity VCVS, a node fed by 1 MH from
+* (out - (vthr_v - 1.0)) and by 1 F from the AC source, so at DC the output sits
+* at the threshold level and at AC the loop is open.
 * gain_db: |v(out)/v(inn)| at 10 uHz; gbw_khz: where it crosses 0 dB.
 * tau1_us: Cc open (cc_on = 0) and the follower held off, as in calibration:
 * time constant of the Miller node lb after a 0.3 mV step at inp (63 % point).
@@ -35,8 +36,9 @@ XC inp inn out cch cchb lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo hi lo vb
 * servo
 Esv  sv 0 out 0 1
 Vsh  sv sv2 {vthr_v-1.0}
-Lsv  sv2 inn 1e6
-Csv  inn ac 1
+Lsv  sv2 sx 1e6
+Csv  sx ac 1
+Ein  inn 0 sx 0 1
 Vac  ac 0 dc 0 ac 1
 * loads: follower with its sensor, comparator in its reset phase
 XF out force cch cchb vbl vdd 0 follower
@@ -46,6 +48,12 @@ Rsens top 0 100k
 Vthrs vthrs 0 {vthr_v}
 Rthr  vthrs vthr 10k
 XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
+* KLU: on the extracted core the default sparse solver pivots badly and
+* the gain comes out in steps
+.option klu
+* the beta multiplier also has a state with no current; each operating
+* point, the one after the reset too, is started at the working one
+.nodeset v(vbtail)={vdd-0.53} v(vbcas)={vdd-0.78}
 .control
 op
 ac dec 20 1e-5 1e6

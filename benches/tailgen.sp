@@ -1,5 +1,5 @@
 * tailgen: start-up of the OTA's constant-gm bias and the flatness of its Gm.
-* Two copies of bias, tailgen and the OTA they feed, each on its own supply:
+* Two copies of bias, tailgen and the core they feed, each on its own supply:
 * one ramped from 0 in 10 us, the other in 10 ms. A probe unit (W=10u L=2u,
 * cascoded, as in the OTA's tail) reads the unit current of each.
 * start_fast_us, start_slow_us: from the ramp's start to 90 % of the final
@@ -13,7 +13,8 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 1g
 XB ibias vbp vbn vbc vbt vbt vbl vdd vss bias
 XTG vbtail vbcas vbp vdd vss tailgen
-XO ref ref out la lb n5 vss vdd vbtail vbcas vdd vss ota
+* the core it feeds, Cc open as in calibration, code 128
+XO ref ref out vss vdd vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vdd vss vdd vss vbtail vbcas vbt vdd vss core
 Vref ref vss 1.0
 Cl out vss 1p
 XP  pp  vbtail vdd vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6

@@ -67,7 +67,7 @@ proc tap {kind x1 y1 x2 y2} {
 # left edge of the core. ::trunk(net) is its x, ::span(net) the y extent.
 proc lane {net y x2} {
     set xt $::trunk($net)
-    r metal3 [expr {$xt-0.2}] [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    r metal3 [expr {$xt-0.2}] [expr {$y-0.1}] $x2 [expr {$y+0.1}]
     via via3 $xt $y 0.2 0.2
     if {[info exists ::span($net)]} {
         lassign $::span($net) lo hi
@@ -91,10 +91,35 @@ proc riser {x y1 y2} {
     via via2 $x $y2 0.2 0.2
 }
 
+# Lane offsets from a row's first lane: 0.8 um apart, and ::clear(net) more
+# on each side of a net that must carry little wiring capacitance. Such
+# nets take the lanes nearest the devices, or the farthest where the row
+# names them in last (to share that lane with the next row's).
+proc lanes {nets last} {
+    set first {}; set rest {}; set outer {}
+    foreach n $nets {
+        if {$n in $last} {lappend outer $n} elseif {[info exists ::clear($n)]} {lappend first $n} else {lappend rest $n}
+    }
+    set order [concat $first $rest $outer]
+    set offsets {}
+    set y 0.0
+    set prev {}
+    foreach n $order {
+        if {$prev ne {}} {
+            set y [expr {$y + 0.8}]
+            if {[info exists ::clear($prev)]} {set y [expr {$y + $::clear($prev)}]}
+            if {[info exists ::clear($n)]} {set y [expr {$y + $::clear($n)}]}
+        }
+        lappend offsets $n $y
+        set prev $n
+    }
+    return $offsets
+}
+
 # A row of single-finger MOS, gate contacts below. devs maps a key of
 # the pattern to {type w l drain gate source}. Drain and source nets get
 # lanes above the row, gate nets lanes below. Returns {ylow yhigh xend}.
-proc mosrow {x0 ybase pattern devs {pitch 1.3}} {
+proc mosrow {x0 ybase pattern devs {last {}} {pitch 1.3}} {
     set nets_up {}; set nets_dn {}; set wmax 0
     foreach k $pattern {
         lassign [dict get $devs $k] type w l d g s
@@ -102,7 +127,11 @@ proc mosrow {x0 ybase pattern devs {pitch 1.3}} {
         if {$g ni $nets_dn} {lappend nets_dn $g}
         set wmax [expr {max($wmax,$w)}]
     }
-    set y0 [expr {$ybase + 0.3 + 0.8*([llength $nets_dn]-1) + 1.0 + $wmax/2.0}]
+    set up [lanes $nets_up $last]
+    set dn [lanes $nets_dn $last]
+    set dnspan [tcl::mathfunc::max {*}[dict values $dn]]
+    set upspan [tcl::mathfunc::max {*}[dict values $up]]
+    set y0 [expr {$ybase + 0.3 + $dnspan + 1.0 + $wmax/2.0}]
     set x $x0
     set terms {}
     foreach k $pattern {
@@ -119,22 +148,21 @@ proc mosrow {x0 ybase pattern devs {pitch 1.3}} {
     set xend $x
     set yup0 [expr {$y0 + $wmax/2.0 + 0.8}]
     set ydn0 [expr {$y0 - $wmax/2.0 - 1.0}]
+    # each lane ends at its net's last terminal
     foreach t $terms {
         lassign $t side net xt yt
         if {$side eq "up"} {
-            set y [expr {$yup0 + 0.8*[lsearch $nets_up $net]}]
+            set y [expr {$yup0 + [dict get $up $net]}]
         } else {
-            set y [expr {$ydn0 - 0.8*[lsearch $nets_dn $net]}]
+            set y [expr {$ydn0 - [dict get $dn $net]}]
         }
         riser $xt $yt $y
+        set key $side,$net
+        if {![info exists xlast($key)] || $xt > $xlast($key)} {set xlast($key) $xt}
     }
-    set i 0
-    foreach n $nets_up { lane $n [expr {$yup0 + 0.8*$i}] [expr {$xend}]; incr i }
-    set i 0
-    foreach n $nets_dn { lane $n [expr {$ydn0 - 0.8*$i}] [expr {$xend}]; incr i }
-    set ylo [expr {$ydn0 - 0.8*([llength $nets_dn]-1) - 0.3}]
-    set yhi [expr {$yup0 + 0.8*([llength $nets_up]-1) + 0.3}]
-    return [list $ylo $yhi $xend]
+    dict for {n off} $up { lane $n [expr {$yup0 + $off}] [expr {$xlast(up,$n) + 0.3}] }
+    dict for {n off} $dn { lane $n [expr {$ydn0 - $off}] [expr {$xlast(dn,$n) + 0.3}] }
+    return [list [expr {$ydn0 - $dnspan - 0.3}] [expr {$yup0 + $upspan + 0.3}] $xend]
 }
 
 # tie strip (n-tap in a well or p-tap in the substrate) joined to a net's lane

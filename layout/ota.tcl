@@ -1,78 +1,23 @@
 # the OTA: device rows beside a trunk channel, resistors, the Miller array
 
 proc ota {} {
-    set nets {inp inn out la lb n5 cc_on cc_onb vbtail vbcas vdd vss
-              t tail p7 vhb vcas vr s3 s4 s5 sr ra ca cb}
+    # trunk channel: lb, the high-impedance node, nearest the rows and
+    # spaced from its neighbours, la beside it; out at the far side, beside
+    # the supplies. Lanes of lb, out and the nodes out could couple into
+    # (n5, t, vcas) keep clear of their neighbours: out to n5 and to t
+    # closes a loop around stage 2 while Cc is open.
+    set nets {out vss vdd cc_on cc_onb vbtail vbcas inp inn t p7 vhb vcas vr
+              s3 s4 s5 sr ra ca cb tail n5}
     set i 0
     foreach n $nets { set ::trunk($n) [expr {1.0 + $i}]; incr i }
-    set x0 30
-
-    # nmos rows over the substrate
-    set y 2
-    tie p vss $x0 $y 120
-    set n1 {
-        3 {sg13_hv_nmos 10 0.45 la la s3}
-        4 {sg13_hv_nmos 10 0.45 lb la s4}
-        5 {sg13_hv_nmos 10 0.45 n5 lb s5}
-        R {sg13_hv_nmos 10 0.45 vr vr sr}
-        X {sg13_hv_nmos 10 0.45 vss vss vss}
-    }
-    set half {3 4 5 5 R 4 3 5 5 R}
-    lassign [mosrow $x0 [expr {$y+1}] [concat X $half [lreverse $half] X] $n1] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie p vss $x0 $y 120
-    set n2 {
-        6 {sg13_hv_nmos 10 0.45 out vcas n5}
-        A {sg13_hv_nmos 10 0.45 vcas vcas vr}
-        X {sg13_hv_nmos 10 0.45 vss vss vss}
-    }
-    set half {6 6 A 6 6 A}
-    lassign [mosrow $x0 [expr {$y+1}] [concat X $half [lreverse $half] X] $n2] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie p vss $x0 $y 120
-    set n3 {
-        L {sg13_hv_nmos 1 20 vhb vhb vcas}
-        a {sg13_hv_nmos 1 0.5 lb cc_on ra}
-        b {sg13_hv_nmos 1 0.5 out cc_on cb}
-        h {sg13_hv_nmos 1 0.5 vcas cc_onb ca}
-        k {sg13_hv_nmos 1 0.5 vhb cc_onb cb}
-    }
-    lassign [mosrow $x0 [expr {$y+1}] {L a b h k} $n3] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie p vss $x0 $y 120
-
-    # pmos rows in the supply's well
-    set yw [expr {$y + 4}]
-    set y [expr {$yw + 1.5}]
-    tie n vdd $x0 $y 120
-    set p1 {
-        T {sg13_hv_pmos 10 2 t vbtail vdd}
-        M {sg13_hv_pmos 10 2 p7 vbtail vdd}
-        H {sg13_hv_pmos 10 2 vhb vbtail vdd}
-        X {sg13_hv_pmos 10 2 vdd vdd vdd}
-    }
-    set half {T M T M H M T M T H}
-    lassign [mosrow $x0 [expr {$y+1}] [concat X $half [lreverse $half] X] $p1] ylo yhi
-    set y [expr {$yhi + 1.0}]
-    set p2 {
-        C {sg13_hv_pmos 10 2 tail vbcas t}
-        K {sg13_hv_pmos 10 2 out vbcas p7}
-        X {sg13_hv_pmos 10 2 vdd vdd vdd}
-    }
-    set half {C K C K C K C K}
-    lassign [mosrow $x0 [expr {$y+1}] [concat X $half [lreverse $half] X] $p2] ylo yhi
-    set y [expr {$yhi + 1.0}]
-    set p3 {
-        s {sg13_hv_pmos 2 0.5 out cc_onb cb}
-        k {sg13_hv_pmos 2 0.5 vhb cc_on cb}
-    }
-    lassign [mosrow $x0 [expr {$y+1}] {s k} $p3] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie n vdd $x0 $y 120
-    r nwell [expr {$x0-1.5}] [expr {$yw}] 121.5 [expr {$y+1.5}]
+    set ::trunk(out) 0.0
+    set ::trunk(la) [expr {1.6 + $i}]
+    set ::trunk(lb) [expr {3.6 + $i}]
+    array set ::clear {lb 1.2 la 0.4 out 1.0 n5 0.6 t 0.6 vcas 0.4}
+    set x0 [expr {$::trunk(lb) + 4}]
 
     # input pair: a cross-coupled quad in its own well, on the tail
-    set yw [expr {$y + 6}]
+    set yw 2
     set y [expr {$yw + 1.5}]
     tie n tail $x0 $y 60
     set q {
@@ -86,6 +31,75 @@ proc ota {} {
     set y [expr {$yhi + 1.5}]
     tie n tail $x0 $y 60
     r nwell [expr {$x0-1.5}] [expr {$yw}] 61.5 [expr {$y+1.5}]
+
+    # nmos rows over the substrate: the loads with the switch of Rz, then
+    # stage 2 with its replica; the two rows share one lane of lb
+    set y [expr {$y + 6}]
+    tie p vss $x0 $y 120
+    set n1 {
+        3 {sg13_hv_nmos 10 0.45 la la s3}
+        4 {sg13_hv_nmos 10 0.45 lb la s4}
+        a {sg13_hv_nmos 1 0.5 lb cc_on ra}
+        X {sg13_hv_nmos 10 0.45 vss vss vss}
+    }
+    lassign [mosrow $x0 [expr {$y+1}] {a X 3 4 4 3 3 4 4 3 X} $n1 lb] ylo yhi
+    set n1b {
+        5 {sg13_hv_nmos 10 0.45 n5 lb s5}
+        R {sg13_hv_nmos 10 0.45 vr vr sr}
+        X {sg13_hv_nmos 10 0.45 vss vss vss}
+    }
+    lassign [mosrow $x0 [expr {$yhi - 0.6}] {X 5 5 R 5 5 R 5 5 R 5 5 R X} $n1b lb] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie p vss $x0 $y 120
+    set n2 {
+        6 {sg13_hv_nmos 10 0.45 out vcas n5}
+        A {sg13_hv_nmos 10 0.45 vcas vcas vr}
+        X {sg13_hv_nmos 10 0.45 vss vss vss}
+    }
+    lassign [mosrow $x0 [expr {$y+1}] {X 6 A 6 X} $n2] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie p vss $x0 $y 120
+    set n3 {
+        L {sg13_hv_nmos 1 20 vhb vhb vcas}
+        b {sg13_hv_nmos 1 0.5 out cc_on cb}
+        h {sg13_hv_nmos 1 0.5 vcas cc_onb ca}
+        k {sg13_hv_nmos 1 0.5 vhb cc_onb cb}
+    }
+    lassign [mosrow $x0 [expr {$y+1}] {L b h k} $n3] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie p vss $x0 $y 120
+
+    # pmos rows in the supply's well, a tie between rows (LU.a)
+    set yw [expr {$y + 4}]
+    set y [expr {$yw + 1.5}]
+    tie n vdd $x0 $y 120
+    set p1 {
+        T {sg13_hv_pmos 10 2 t vbtail vdd}
+        M {sg13_hv_pmos 10 2 p7 vbtail vdd}
+        H {sg13_hv_pmos 10 2 vhb vbtail vdd}
+        X {sg13_hv_pmos 10 2 vdd vdd vdd}
+    }
+    set half {T M T M H M T M T H}
+    lassign [mosrow $x0 [expr {$y+1}] [concat X $half [lreverse $half] X] $p1] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie n vdd $x0 $y 120
+    set p2 {
+        C {sg13_hv_pmos 10 2 tail vbcas t}
+        K {sg13_hv_pmos 10 2 out vbcas p7}
+        X {sg13_hv_pmos 10 2 vdd vdd vdd}
+    }
+    # cascodes grouped, not interleaved: out beside t would close a loop
+    lassign [mosrow $x0 [expr {$y+1}] [concat X [lrepeat 8 C] X [lrepeat 8 K] X] $p2] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie n vdd $x0 $y 120
+    set p3 {
+        s {sg13_hv_pmos 2 0.5 out cc_onb cb}
+        k {sg13_hv_pmos 2 0.5 vhb cc_on cb}
+    }
+    lassign [mosrow $x0 [expr {$y+1}] {s k} $p3] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie n vdd $x0 $y 120
+    r nwell [expr {$x0-1.5}] [expr {$yw}] 121.5 [expr {$y+1.5}]
     set ytop [expr {$y + 3}]
 
     # resistors beside the rows: loads and replicas interleaved, then Rz
