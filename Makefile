@@ -54,6 +54,17 @@ build/meas_test/%.ok: tests/cases/%.sp $(wildcard benches/meas/*.inc)
 	esac
 	@touch $@
 
+# The project's own measurement of LU.b and the wide-metal spacing on the drawn
+# core; signoff runs the kit's KLayout DRC as well. Exits 0 only on a pass.
+.PHONY: rules rules_test
+rules: core
+	tclsh layout/rules.tcl build/layout/core.gds
+
+# The test cases of layout/rules.tcl (tests/cases/rules_*.txt), each written to
+# GDS in build/rules_test by KLayout's Python ($PYTHON_EXE).
+rules_test:
+	tclsh tests/rules_test.tcl
+
 # The whole regulator on transistors at 27 C (tt); then every bench at every
 # corner; then the benches that read mismatch, over fixed seeds at tt.
 typ: cosim
@@ -69,7 +80,7 @@ cal: cosim
 
 # The README's test command: the controller's smoke test, the measurements'
 # test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
-test: cosim ctrl_smoke
+test: cosim ctrl_smoke rules_test
 	$(MAKE) -j 2 meas_test
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
