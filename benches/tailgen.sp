@@ -39,6 +39,8 @@ Vinp inp 0 1.0 ac 1
 Vinn inn 0 1.0
 Vd1 d1 0 0.4
 Vd2 d2 0 0.4
+* KLU: with the extracted core the default solver stops on a time step
+.option klu
 .control
 tran 1u 11m 0 10u
 let start_signal = i(vpf)

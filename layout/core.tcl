@@ -25,7 +25,7 @@ foreach name $otaports {trunkpin $name 0 0}
 # core: DAC at the origin, OTA above it, its trunk channel clear of the
 # DAC's vdd and vbt ports
 load core
-set xo 152.0
+set xo 150.0
 set yo 282.0
 put trimdac 0 0
 put ota $xo $yo

@@ -48,7 +48,9 @@ proc ota {} {
         R {sg13_hv_nmos 10 0.45 vr vr sr}
         X {sg13_hv_nmos 10 0.45 vss vss vss}
     }
-    lassign [mosrow $x0 [expr {$yhi - 0.6}] {X 5 5 R 5 5 R 5 5 R 5 5 R X} $n1b lb] ylo yhi
+    # half a pitch over, so that its gate risers on the shared lane fall
+    # between the drain risers of the row below
+    lassign [mosrow [expr {$x0 + 0.5}] [expr {$yhi - 0.6}] {X 5 5 R 5 5 R 5 5 R 5 5 R X} $n1b lb] ylo yhi
     set y [expr {$yhi + 1.5}]
     tie p vss $x0 $y 120
     set n2 {
@@ -88,7 +90,8 @@ proc ota {} {
         K {sg13_hv_pmos 10 2 out vbcas p7}
         X {sg13_hv_pmos 10 2 vdd vdd vdd}
     }
-    # cascodes grouped, not interleaved: out beside t would close a loop
+    # cascodes grouped, not interleaved, so that out's strips lie beside
+    # none of t's: a swing of out would reach the pair's tail
     lassign [mosrow $x0 [expr {$y+1}] [concat X [lrepeat 8 C] X [lrepeat 8 K] X] $p2] ylo yhi
     set y [expr {$yhi + 1.5}]
     tie n vdd $x0 $y 120

@@ -1,13 +1,15 @@
-import sys, klayout.lay as lay, klayout.db as db
+# doc/core.png from the core's GDS (make layout_png): KLayout's own layer
+# colours on white, no display needed
+import sys
+import klayout.lay as lay
+
 gds, png = sys.argv[1], sys.argv[2]
-w = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
-v = lay.LayoutView()
-v.set_config("background-color", "#ffffff")
-v.set_config("grid-visible", "false")
-v.load_layout(gds, True)
-v.max_hier()
-v.zoom_fit()
-if len(sys.argv) > 4:
-    x1,y1,x2,y2 = map(float, sys.argv[4].split(","))
-    v.zoom_box(db.DBox(x1,y1,x2,y2))
-v.save_image(png, w, w)
+size = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, size, size)
