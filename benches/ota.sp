@@ -49,11 +49,12 @@ Vthrs vthrs 0 {vthr_v}
 Rthr  vthrs vthr 10k
 XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
 * KLU: on the extracted core the default sparse solver pivots badly and
-* the gain comes out in steps
-.option klu
+* the gain comes out in steps. 1 pA/V from every node (rshunt 1e12, against
+* 60 nA in each branch) lets KLU find the open-Cc operating point at ss_cold.
+.option klu rshunt=1e12
 * the beta multiplier also has a state with no current; each operating
 * point, the one after the reset too, is started at the working one
-.nodeset v(vbtail)={vdd-0.53} v(vbcas)={vdd-0.78}
+.nodeset v(vbtail)={vdd-0.6} v(vbcas)={vdd-0.85} v(out)={vthr_v} v(inn)=1.0
 .control
 op
 ac dec 20 1e-5 1e6

@@ -3,8 +3,8 @@ Design review table
 
 Each fault found in the architecture of arostat, with its severity, the fix or the
 reason for none, and the bench, test or run that covers it. Figures are from
-the schematic; the README's results table gives the last sign-off run's
-values. "Pending" means the case stands in signoff/pending.
+the schematic unless they say extracted core; the README's results table
+gives the last sign-off run's values, all on the extracted core. "Pending" means the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +69,14 @@ values. "Pending" means the case stands in signoff/pending.
      - Settled error, gain and phase margin were held only on the
        schematic, where the trim array's wiring is an estimate.
      - Serious
-     - None yet: the core is not drawn.
-     - Pending (C1, core_layout).
+     - The core is drawn (layout/core.tcl): common-centroid pair, loads
+       and DAC bits with dummies, LVS-clean against the schematic, and
+       every bench simulates its C-only extraction. lb's wiring is 56 fF;
+       tau1 10.7 us at tt (design notes 37 and 38, matching as drawn).
+     - signoff/arostat_core.toml (DRC, LVS, core_gain on the extracted
+       core); every row of signoff/arostat.toml on the extracted core; the
+       layout fault core_la_lb_swapped; make rules (LU.b and wide-metal
+       spacing).
    * - C2
      - vdd_ok had no trip level, so a slow vdd ramp could calibrate too
        early and hold a wrong code with done high.

@@ -15,6 +15,18 @@ dict for {name rect} $dacports {pin $name {*}$rect}
 load ota
 ota
 set otaports {inp inn out la lb n5 cc_on cc_onb vbtail vbcas vdd vss}
+
+# matching as placed: each device's centroid against its partner's
+foreach {name a b} {
+    pair {lb inp tail} {la inn tail}
+    load {la la s3} {lb la s4}
+    stage2 {n5 lb s5} {la la s3}
+    tail {t vbtail vdd} {p7 vbtail vdd}
+} {
+    lassign [centroid {*}$a] xa ya
+    lassign [centroid {*}$b] xb yb
+    puts [format "centroid %s: %.3f %.3f um" $name [expr {$xa-$xb}] [expr {$ya-$yb}]]
+}
 proc trunkpin {name x0 y0} {
     set x [expr {$::trunk($name) + $x0}]
     set y [expr {[lindex $::span($name) 1] + $y0}]

@@ -139,6 +139,7 @@ proc mosrow {x0 ybase pattern devs {last {}} {pitch 1.3}} {
         set cell [dev $type w $w l $l nf 1 topc 0 botc 1]
         set xc [expr {$x + $l/2.0 + 0.65}]
         put $cell $xc $y0
+        lappend ::placed([list $d $g $s]) [list $xc $y0]
         set geo [fet_geom $xc $y0 $w $l 1 bot]
         lassign [dict get $geo sd] xd xs
         lappend terms [list up $d $xd [dict get $geo ytop]] [list up $s $xs [dict get $geo ytop]]
@@ -280,4 +281,12 @@ proc mimarray {x0 y0 nx ny a top bot} {
     via via3 [expr {$x0-2}] $yb 0.2 0.2
     lane $bot $yb [expr {$x0-1.8}]
     return [list $x1 $y1]
+}
+
+# centroid of a device's fingers as placed, by its drain, gate and source
+proc centroid {d g s} {
+    set sx 0.0; set sy 0.0
+    set at $::placed([list $d $g $s])
+    foreach p $at { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
+    return [list [expr {$sx/[llength $at]}] [expr {$sy/[llength $at]}]]
 }

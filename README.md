@@ -11,8 +11,9 @@ comparator; the main figure is the sensor-voltage error after calibration,
 Every analog block is a hand-written SPICE cell on sg13_hv transistors; the
 controller runs in ngspice's d_cosim through Verilator. The OTA's tail comes
 from a constant-gm bias, so the trim correction found at power-up holds when
-the chip warms or cools. The design is closed at the four corners and over
-mismatch on the schematic; the drawn core and the real-number model come next.
+the chip warms or cools. The core (the OTA with its trim DAC) is drawn in
+Magic Tcl, and every bench simulates its extraction; the design is closed at
+the four corners and over mismatch on it. The real-number model comes next.
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
 
@@ -55,9 +56,34 @@ prints.
 | rtl/arostat_ctrl.sv, rtl/arostat_ctrl_cosim.sv | the controller and its d_cosim wrapper |
 | benches/*.sp | whole circuit: regulate, regulate_100meg, offset, powerup, short; held code: loop, trim, noise, drift; blocks: ota, tailgen, biasbuf, levelshift, tgate, comparator, vdddet, vddgood |
 | benches/meas/*.inc | the benches' measurements, each with test decks under tests/cases/meas_*.sp |
+| layout/core.tcl, layout/ota.tcl, layout/trimdac.tcl, layout/lib.tcl | the drawn core: Magic Tcl that places the kit's devices from Magic's IHP generators and draws straight wires |
+| layout/extblock.py, layout/pex.py, layout/render.py | GDS fix-up (EXTBlock over rppd), the merged extraction the benches simulate, the layout picture |
+| layout/rules.tcl | LU.b and the wide-metal spacing rules measured on a GDS, in plain Tcl, with test cases under tests/cases/rules_* |
 
 The controller's timing is in doc/design-notes.md, each design failure met with
 its cause and fix is there too, and doc/design_review.rst is the review table.
+
+## Layout
+
+![core layout](doc/core.png)
+
+The core is 440 x 854 um (signoff's core.area_um2, 3.76e5 um2): the trim DAC
+(308 x 274 um) at the bottom, above it the OTA's device rows beside a channel
+of one Metal4 trunk a net, its rppd resistors, and the Miller capacitor as
+64 MIM units of 30 um at the top. The input pair is a cross-coupled quad with
+dummies, the loads are interdigitated with dummies, and every bit of the DAC
+is spread point-symmetrically about the array's centre with the half cell at
+the centre and dummy rows at the ends; doc/design-notes.md gives the
+centroids as drawn and the wiring on lb, la and the Miller node.
+`make core` writes build/layout/{trimdac,ota,core}.gds (never committed),
+`make lvs` matches each against its schematic with `signoff extract`, and
+`make pex` writes the C-only extraction that every bench simulates, with each
+device's fingers and units merged back into one instance (layout/pex.py).
+signoff/arostat_core.toml judges the drawn core alone: zero DRC errors in the
+kit's deck, an LVS match of the core, the OTA and the DAC, and the OTA's gain
+on the extracted core at ss_hot. `make rules` measures LU.b and the
+wide-metal spacing on the core's GDS with the project's own script. The
+picture is made by `make layout_png` (layout/render.py).
 
 ## Results
 
@@ -104,18 +130,24 @@ outside CI, recorded in doc/design-notes.md.
 
 | target | what it does |
 |---|---|
-| `make test` | the test command, which CI (`.ci/run`) runs: builds the controller for d_cosim, runs its smoke test (tests/cases/ctrl_smoke.cir) and the measurements' test decks (`make meas_test`), then `signoff run signoff/arostat.toml`, whole |
+| `make test` | the test command, which CI (`.ci/run`) runs: builds the controller for d_cosim, runs its smoke test (tests/cases/ctrl_smoke.cir), the rules script's tests and the rules on the core, the extraction (`make pex`) and the measurements' test decks (`make meas_test`), then `signoff run signoff/arostat_core.toml` and `signoff run signoff/arostat.toml`, whole |
 | `make meas_test` | the test decks of the benches' measurements (tests/cases/meas_*.sp on the snippets in benches/meas), one ngspice each; a deck named `_bad` must fail with its snippet's Error line |
 | `make typ` | the whole regulator (bench regulate) on transistors at tt, 27 C |
 | `make corners` | every bench at tt, ss_hot, ss_cold and ff_hot |
 | `make mc SEEDS=10` | regulate, offset, drift, trim and comparator over fixed mismatch seeds at tt |
 | `make cal` | calibration on transistors with the controller in d_cosim (bench offset at tt) |
-| `make core`, `make lvs`, `make pex`, `make model`, `make calsweep`, `make flow`, `make datasheet` | not built yet: each stops with a message and exit 2 |
+| `make core` | Magic draws the core: build/layout/trimdac.gds, ota.gds and core.gds, with the centroids of the matched devices in build/layout/core.log |
+| `make lvs` | `signoff extract` of the core, the OTA and the DAC against their schematics |
+| `make pex` | the core's C-only extraction, merged (build/layout/core_pex.spice), and the wiring on its main nodes |
+| `make rules`, `make rules_test` | LU.b and the wide-metal spacing on the core's GDS (layout/rules.tcl); the script's test cases |
+| `make layout_png` | doc/core.png from the core's GDS |
+| `make model`, `make calsweep`, `make flow`, `make datasheet` | not built yet: each stops with a message and exit 2 |
 
 ## Tools
 
 The project needs, on the machine: GNU make, ngspice 45 with the kit's OSDI
-models, Verilator 5 (through ngspice's vlnggen), the IHP SG13G2 kit under
+models, Verilator 5 (through ngspice's vlnggen), Magic 8.3 and netgen,
+KLayout's Python module ($PYTHON_EXE), tclsh, the IHP SG13G2 kit under
 $PDK_ROOT, and `signoff`, the project's sign-off tool. `.ci/run` installs the
 Debian packages it uses and fails when a tool is missing.
 

@@ -371,3 +371,105 @@ KLU, which breaks .noise (signoff/pending). The whole-regulator benches
    the end of their 1 ms, and the 10 MOhm step after about 1.1 ms of its
    1.5 ms (scratch copies of the four corners' runs with the waveform
    written).
+
+## The drawn core
+
+The core (the OTA with its trim DAC) is drawn by layout/core.tcl in Magic Tcl.
+Its blocks are rows of single-finger devices from Magic's IHP generators,
+with a Metal3 lane above or below each row for every net of the row and a
+Metal4 trunk per net in a channel at the OTA's left edge; the DAC is an array
+of its own (layout/trimdac.tcl). Figures below are of the extracted core
+(`make pex`, C only) unless they say schematic; runs named `signoff sim ...`
+are of signoff/arostat.toml with the core's extraction.
+
+35. **Resistors lost in the core's GDS.** LVS of the core found no rppd,
+   though the OTA alone matched. Magic's GDS writer leaves an rppd's pSD out
+   when the resistor lies two cells below the cell written (the OTA inside
+   the core), and leaves EXTBlock out at any depth. The OTA is now flattened
+   one level into the core before the core is written, and
+   layout/extblock.py adds EXTBlock over each rppd body, drawn as Magic's own
+   output rule would (the resistor's poly grown by 0.18 um).
+
+36. **LU.a in the PMOS well.** signoff's DRC (the kit's KLayout deck) found
+   P+ in the middle of the three PMOS rows more than 20 um from an n-tap
+   (18 markers). An n-tap strip now runs between each two rows. In the DAC
+   the 144 um units needed eight n-tap rows between the unit rows, placed
+   symmetrically about the centre row.
+
+37. **tau1 grew by half on the extracted core.** With the first routing the
+   wiring on lb was 82 fF against the 30 fF that the schematic estimated, and
+   tau1 at tt rose from 9.8 us (schematic) to 14.9 us, above the 12 us of row
+   ota_tau1. Taking lb's wiring off one run (scratch copy of the ota run at
+   tt) gave 9.3 us, so about 0.07 us a femtofarad. The routing was changed
+   for lb: its lanes take the place nearest the devices with 2 um to their
+   neighbours, the loads' drains and stage 2's gates share one lane between
+   their two rows, every lane ends at its net's last terminal, the Rz switch
+   SA sits in the loads' row, the lb trunk lies next to the rows and the OTA
+   is placed so that it lands over the DAC's lb port. lb's wiring fell to
+   56 fF. M6, a cascode with no need to match, went from eight fingers to two
+   (and its replica MHA from four to one, at the same current density), which
+   took tau1 from 11.7 to 10.7 us at tt (`signoff sim ... ota --corner tt`
+   before and after).
+
+38. **Stepped gains from the default solver.** On the extracted core the
+   ota bench's AC gain came out in steps (-6.02, -12.04 dB, phases of
+   exactly -90 or 270 deg) and its transient jumped by multiples of 1/16 V
+   on out; tailgen stopped with 'timestep too small' at 67 us. Removing the
+   core's couplings to inp, or to tail, gave a smooth curve, and KLU gave it
+   with every coupling in place: 107.0 dB, 3.15 kHz, tau1 10.7 us. ota.sp and
+   tailgen.sp now use KLU (`.option klu`), as the whole-regulator benches
+   already did. The ota bench's servo also drives inn through a unity VCVS,
+   so that its 1 F capacitor no longer sits on a node of the core. With KLU
+   the open-Cc operating point (the tau1 run) did not converge at ss_cold
+   (gmin and source stepping failed), though the default solver found it;
+   1 pA/V from every node (`rshunt=1e12` in ota.sp, against 60 nA in each
+   branch) lets KLU find it at every corner: tau1 10.2 to 11.2 us
+   (`signoff sim ... ota --corner tt,ss_hot,ss_cold,ff_hot`).
+
+39. **The bias's zero-current state after a reset.** In the ota bench on the
+   extracted core, the operating point after `reset` (the tau1 run) landed in
+   the beta multiplier's state with no current: vbtail at 2.99 V, lb at
+   10 mV. ota.sp and biasbuf.sp now give a `.nodeset` of vbtail and vbcas
+   near their working levels (and ota.sp of out and inn). In a real power-up the start-up of tailgen leaves
+   that state (tailgen and powerup benches).
+
+40. **Per-finger extraction doubled every transient.** Magic's netlist has a
+   device for every finger and unit (568 instances in the core against about
+   50 in the schematic): the offset bench at tt took 464 s with it against
+   223 s on the schematic (scratch copies, one ngspice each). layout/pex.py
+   merges the fingers and units of each device back into one instance with
+   m, drops shorted dummies and joins each rppd chain, keeping every
+   capacitor but those inside a chain; the benches simulate that netlist,
+   which signoff matches to the schematic again. The same offset run took
+   267 s with the first merged netlist.
+
+## Matching as drawn
+
+Centroids are printed by `make core` from the script's placement; offsets are
+of a device's centroid from its partner's.
+
+| devices | offset x, y |
+|---|---|
+| input pair M1, M2 (cross-coupled quad, two rows) | 0, 0 um |
+| loads M3, M4 (interdigitated, one row) | 0, 0 um |
+| tail source MT against stage 2's load M7 (one row) | 0, 0 um |
+| stage 2's M5 against the load M3 (row above) | 1.3, 20.2 um |
+| trim DAC bits 1 to 7 and the half cell, to the array's centre | 0, 0 um |
+| trim DAC bit 0 (one unit) | -75.8, -1.8 um |
+
+Wiring on the nodes that matter most (`make pex`): lb 56.1 fF, la 54.8 fF,
+n5 103.6 fF, the OTA output 49.2 fF, Rz's end ra 55.5 fF, the Miller
+capacitor's plates 308 fF (top, ca) and 720 fF (bottom, cb), and the DAC's
+gate line vbt 6.94 pF (mostly the units' gate poly over field).
+
+What the drawn core changed at tt: the schematic column is the sign-off run
+of the schematic core (clean clone of 7210322), the extracted column
+`signoff sim signoff/arostat.toml ota loop --corner tt` on this layout.
+
+| figure at tt | schematic | extracted core |
+|---|---|---|
+| OTA gain | 107.02 dB | 106.99 dB |
+| crossover | 3.10 kHz | 3.15 kHz |
+| tau1 | 9.99 us | 10.73 us |
+| phase margin at 1 k, 100 k, 10 MOhm | 107.5, 108.5, 106.1 deg | 107.2, 108.2, 105.8 deg |
+| phase margin at 100 MOhm | 86.7 deg | 86.1 deg |
