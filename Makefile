@@ -109,11 +109,11 @@ $(LAYOUT_GDS) &: $(LAYOUT_SRC)
 # the netlist that the benches simulate, and the wiring on the nodes that
 # matter most.
 lvs: core
-	$(SIGNOFF) extract $(CORE_CONFIG) core ota trimdac
+	$(SIGNOFF) extract $(CORE_CONFIG) core ota trimdac -D extracted= --to build/layout/magic
 pex: build/layout/core_pex.spice
 build/layout/core_pex.spice: $(LAYOUT_GDS) layout/pex.py cells/core.spice cells/ota.spice cells/trimdac.spice
-	$(SIGNOFF) extract $(CORE_CONFIG) core
-	$(PYTHON) layout/pex.py build/extracted/core.spice $@ la lb n5 xota_ra xota_ca xota_cb out vbt
+	$(SIGNOFF) extract $(CORE_CONFIG) core -D extracted= --to build/layout/magic
+	$(PYTHON) layout/pex.py build/layout/magic/core.spice $@ la lb n5 xota_ra xota_ca xota_cb out vbt
 
 # The layout picture in doc/ (committed; made by this target alone).
 layout_png: build/layout/core.gds layout/render.py

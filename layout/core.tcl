@@ -34,8 +34,8 @@ proc trunkpin {name x0 y0} {
 }
 foreach name $otaports {trunkpin $name 0 0}
 
-# core: DAC at the origin, OTA above it, its trunk channel clear of the
-# DAC's vdd and vbt ports
+# core: DAC at the origin, OTA above it, placed so that its lb trunk lands
+# 2 um from the DAC's lb port and its channel clears the DAC's vdd and vbt
 load core
 set xo 150.0
 set yo 282.0

@@ -61,10 +61,10 @@ proc tap {kind x1 y1 x2 y2} {
     r metal1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
 }
 
-# ---- lanes and trunks
+# lanes and trunks
 # A lane is a Metal3 line at a given y for one net within a row; every
 # lane runs left to the net's trunk, a Metal4 line in the channel at the
-# left edge of the core. ::trunk(net) is its x, ::span(net) the y extent.
+# left edge of the OTA. ::trunk(net) is its x, ::span(net) the y extent.
 proc lane {net y x2} {
     set xt $::trunk($net)
     r metal3 [expr {$xt-0.2}] [expr {$y-0.1}] $x2 [expr {$y+0.1}]
@@ -251,8 +251,8 @@ proc resrow {x0 ybase l pattern res dummy {pitch 1.0}} {
 }
 
 # nx by ny MIM units of size a, plates joined on Metal5 (bottom) and
-# TopMetal1 (top); each plate leaves at the left edge by its own tab
-# down to a lane: top plate at ytop_tab, bottom plate at ybot_tab
+# TopMetal1 (top); each plate leaves at the left edge by its own tab,
+# down to a lane of its net (top, bot)
 proc mimarray {x0 y0 nx ny a top bot} {
     set cell [dev cap_cmim w $a l $a]
     set p [expr {$a + 1.2}]

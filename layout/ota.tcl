@@ -3,9 +3,8 @@
 proc ota {} {
     # trunk channel: lb, the high-impedance node, nearest the rows and
     # spaced from its neighbours, la beside it; out at the far side, beside
-    # the supplies. Lanes of lb, out and the nodes out could couple into
-    # (n5, t, vcas) keep clear of their neighbours: out to n5 and to t
-    # closes a loop around stage 2 while Cc is open.
+    # the supplies. Lanes of lb and out, and of the nodes that out's swing
+    # with Cc open could reach (n5, t, vcas), keep clear of their neighbours.
     set nets {out vss vdd cc_on cc_onb vbtail vbcas inp inn t p7 vhb vcas vr
               s3 s4 s5 sr ra ca cb tail n5}
     set i 0
