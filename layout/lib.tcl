@@ -175,6 +175,14 @@ proc tie {kind net x1 y x2} {
     lane $net $y [expr {$x1+0.4}]
 }
 
+# a row above y and the tie strip above it; returns the tie's y
+proc rowtie {x0 y pattern devs kind net x2} {
+    lassign [mosrow $x0 [expr {$y+1}] $pattern $devs] ylo yhi
+    set y [expr {$yhi + 1.5}]
+    tie $kind $net $x0 $y $x2
+    return $y
+}
+
 # A row of rppd segments (w 0.5, vertical, length l), chained in series
 # per resistor with Metal3 bridges on lanes of their own above and below.
 # res maps a key of the pattern to {first_net last_net}; key X is a dummy

@@ -57,18 +57,14 @@ proc ota {} {
         A {sg13_hv_nmos 10 0.45 vcas vcas vr}
         X {sg13_hv_nmos 10 0.45 vss vss vss}
     }
-    lassign [mosrow $x0 [expr {$y+1}] {X 6 A 6 X} $n2] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie p vss $x0 $y 120
+    set y [rowtie $x0 $y {X 6 A 6 X} $n2 p vss 120]
     set n3 {
         L {sg13_hv_nmos 1 20 vhb vhb vcas}
         b {sg13_hv_nmos 1 0.5 out cc_on cb}
         h {sg13_hv_nmos 1 0.5 vcas cc_onb ca}
         k {sg13_hv_nmos 1 0.5 vhb cc_onb cb}
     }
-    lassign [mosrow $x0 [expr {$y+1}] {L b h k} $n3] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie p vss $x0 $y 120
+    set y [rowtie $x0 $y {L b h k} $n3 p vss 120]
 
     # pmos rows in the supply's well, a tie between rows (LU.a)
     set yw [expr {$y + 4}]
@@ -81,9 +77,7 @@ proc ota {} {
         X {sg13_hv_pmos 10 2 vdd vdd vdd}
     }
     set half {T M T M H M T M T H}
-    lassign [mosrow $x0 [expr {$y+1}] [concat X $half [lreverse $half] X] $p1] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie n vdd $x0 $y 120
+    set y [rowtie $x0 $y [concat X $half [lreverse $half] X] $p1 n vdd 120]
     set p2 {
         C {sg13_hv_pmos 10 2 tail vbcas t}
         K {sg13_hv_pmos 10 2 out vbcas p7}
@@ -91,28 +85,20 @@ proc ota {} {
     }
     # cascodes grouped, not interleaved, so that out's strips lie beside
     # none of t's: a swing of out would reach the pair's tail
-    lassign [mosrow $x0 [expr {$y+1}] [concat X [lrepeat 8 C] X [lrepeat 8 K] X] $p2] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie n vdd $x0 $y 120
+    set y [rowtie $x0 $y [concat X [lrepeat 8 C] X [lrepeat 8 K] X] $p2 n vdd 120]
     set p3 {
         s {sg13_hv_pmos 2 0.5 out cc_onb cb}
         k {sg13_hv_pmos 2 0.5 vhb cc_on cb}
     }
-    lassign [mosrow $x0 [expr {$y+1}] {s k} $p3] ylo yhi
-    set y [expr {$yhi + 1.5}]
-    tie n vdd $x0 $y 120
+    set y [rowtie $x0 $y {s k} $p3 n vdd 120]
     r nwell [expr {$x0-1.5}] [expr {$yw}] 121.5 [expr {$y+1.5}]
     set ytop [expr {$y + 3}]
 
-    # resistors beside the rows: loads and replicas interleaved, then Rz
+    # resistors above the rows: loads and replicas interleaved, each
+    # resistor's segments spread evenly along the row; then Rz
     set xr $x0
     set y [expr {$ytop + 2}]
     tie p vss $xr $y 115
-    set pat {}
-    foreach k [split [string repeat "34H34H34H5" 8] ""] {
-        lappend pat $k
-    }
-    # 8 x (3 4 H x3 + 5) = 24 of 3, 4, H and 8 of 5: trim to 22 22 22 11
     set want {3 22 4 22 H 22 5 11}
     set cnt {3 0 4 0 H 0 5 0}
     set seq {}
