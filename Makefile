@@ -82,12 +82,18 @@ mc: cosim
 cal: cosim
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 -j $(JOBS) --out build/cal
 
-# The README's test command: the controller's smoke test, the measurements'
-# test decks, then the whole sign-off run (.ci/run prints signoff/pending after it).
+# The README's test command: the controller's smoke test, the rules script's
+# tests and the rules on the core, the core's extraction, the measurements'
+# test decks, then the two sign-off runs side by side, the drawn core's on one
+# core (.ci/run prints signoff/pending after them).
 test: cosim ctrl_smoke rules_test rules pex
 	$(MAKE) -j 2 meas_test
-	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@echo "signoff run $(CORE_CONFIG) -j 1 (beside the next run; its report follows it)"
+	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/arostat_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); main=$$?; \
+	wait $$core; core_status=$$?; cat build/arostat_core.log; \
+	echo "signoff: arostat_core exit $$core_status, arostat exit $$main"; \
+	[ $$main -eq 0 ] && [ $$core_status -eq 0 ]
 
 # The drawn core: Magic runs layout/core.tcl and writes the GDS of the DAC, the
 # OTA and the core; EXTBlock is then added over the rppd bodies, which Magic's

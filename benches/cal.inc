@@ -3,7 +3,7 @@
 * d_cosim through Verilator) drives the analog top of dut.inc; cmp and vdd_ok
 * come back through bridges. The including deck defines: the sensor control rctl (its resistance
 * in ohms, as a voltage), en, ovr and the ovr_code bits oc0..oc7 (vddd levels),
-* and the transient.
+* the clock's bursts (clk_n1, clk_t2, clk_n2) and the transient.
 * KLU solves the whole regulator's transient about twice as fast as the
 * default sparse solver (.noise benches keep the default, which KLU breaks)
 .option klu
@@ -20,8 +20,14 @@ Vthrs vthrs 0 pwl(0 0 100u {vthr_v})
 Rthr  vthrs vthr 10k
 Ibias vdd ibias pwl(0 0 100u 1u)
 Ribias vdd ibias 1g
-* 100 kHz clock with 5 ns edges behind 50 Ohm, reset released at 150 us
-Vclk  clks 0 pulse(0 {vddd} 5u 5n 5n {5u-5n} 10u)
+* 100 kHz clock with 5 ns edges behind 50 Ohm, reset released at 150 us. The
+* clock comes in two bursts on one phase, clk_n1 cycles from 5 us and clk_n2
+* from clk_t2, which the including deck sets to cover every clock the
+* controller uses, with 20 to spare. Once done is high with en and vdd_ok
+* steady, the controller holds its outputs (run state), so the analog circuit
+* sees no change without the edges, and each edge costs about 0.35 s of run.
+Vclk  clks clk2 pulse(0 {vddd} 5u 5n 5n {5u-5n} 10u {clk_n1})
+Vclk2 clk2 0 pulse(0 {vddd} {clk_t2} 5n 5n {5u-5n} 10u {clk_n2})
 Rclk  clks clk 50
 Vrst  rsts 0 pwl(0 0 150u 0 150.005u {vddd})
 Rrst  rsts rst_n 50

@@ -13,6 +13,9 @@
 * vos_raw_mv, signed: the error at code 128 and 27 C, the raw offset.
 .include cells.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74
+* KLU: the same figures within 0.1 uV as the default solver on the extracted
+* core, in 40 s against 108 s (tt, sample 1)
+.option klu
 Vdd   vdds 0 {vdd}
 Rdd   vdds vdd 1
 Vddd  vddd 0 {vddd}
