@@ -443,6 +443,23 @@ are of signoff/arostat.toml with the core's extraction.
    which signoff matches to the schematic again. The same offset run took
    267 s with the first merged netlist.
 
+41. **CI took 2647 s on the extracted core.** The sign-off run on a clean
+   clone spent 18,600 s of simulation against about 14,200 on the schematic
+   core; every whole-regulator run grew by 15 to 35 %, the drift bench's
+   operating points (38 gmin-stepping searches a run) by 2.8 times. Two
+   changes took most of it back. The clock now comes in bursts that cover
+   every clock the controller uses, with 20 to spare (cal.inc, set by each
+   deck): once done is high with en and vdd_ok steady, the controller holds
+   its outputs, so the analog circuit sees no change without the edges. The
+   regulate run at tt took 127 s against 316 s, with the same figures (0.052
+   mV; the 1 kOhm step 0.049 against 0.048 mV), and short and offset gave the
+   same figures too (`signoff sim ... regulate regulate_100meg offset short
+   --corner tt`). The powerup bench keeps its free-running clock, since its
+   row done_ok must see done fall if vdd_ok did. drift.sp now uses KLU: the
+   same six figures within 0.1 uV in 41 s against 108 s (tt, sample 1, scratch
+   copies). The drawn core's configuration now runs beside the main one, on
+   one core.
+
 ## Matching as drawn
 
 Centroids are printed by `make core` from the script's placement; offsets are
