@@ -117,8 +117,10 @@ proc lanes {nets last} {
 }
 
 # A row of single-finger MOS, gate contacts below. devs maps a key of
-# the pattern to {type w l drain gate source}. Drain and source nets get
-# lanes above the row, gate nets lanes below. Returns {ylow yhigh xend}.
+# the pattern to {type w l drain gate source}, the drain strip on the left;
+# a key with drain and source swapped mirrors the finger. Drain and source
+# nets get lanes above the row, gate nets lanes below. Returns {ylow yhigh
+# xend}.
 proc mosrow {x0 ybase pattern devs {last {}} {pitch 1.3}} {
     set nets_up {}; set nets_dn {}; set wmax 0
     foreach k $pattern {
@@ -136,13 +138,18 @@ proc mosrow {x0 ybase pattern devs {last {}} {pitch 1.3}} {
     set terms {}
     foreach k $pattern {
         lassign [dict get $devs $k] type w l d g s
-        set cell [dev $type w $w l $l nf 1 topc 0 botc 1]
+        # source and drain strips on Metal1 alone, the risers start from a
+        # via at their top: Metal2 on both strips would double their coupling
+        set cell [dev $type w $w l $l nf 1 topc 0 botc 1 viasrc 0 viadrn 0]
         set xc [expr {$x + $l/2.0 + 0.65}]
         put $cell $xc $y0
-        lappend ::placed([list $d $g $s]) [list $xc $y0]
+        lappend ::placed([list {*}[lsort [list $d $s]] $g]) [list $xc $y0]
         set geo [fet_geom $xc $y0 $w $l 1 bot]
         lassign [dict get $geo sd] xd xs
-        lappend terms [list up $d $xd [dict get $geo ytop]] [list up $s $xs [dict get $geo ytop]]
+        set yv [expr {$y0 + $w/2.0 - 0.12}]
+        via via1 $xd $yv
+        via via1 $xs $yv
+        lappend terms [list up $d $xd $yv] [list up $s $xs $yv]
         lappend terms [list dn $g [dict get $geo g] [dict get $geo ygate]]
         set x [expr {$x + $l + $pitch}]
     }
@@ -292,9 +299,10 @@ proc mimarray {x0 y0 nx ny a top bot} {
 }
 
 # centroid of a device's fingers as placed, by its drain, gate and source
+# (either way round)
 proc centroid {d g s} {
     set sx 0.0; set sy 0.0
-    set at $::placed([list $d $g $s])
+    set at $::placed([list {*}[lsort [list $d $s]] $g])
     foreach p $at { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
     return [list [expr {$sx/[llength $at]}] [expr {$sy/[llength $at]}]]
 }

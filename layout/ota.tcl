@@ -19,14 +19,18 @@ proc ota {} {
     set yw 2
     set y [expr {$yw + 1.5}]
     tie n tail $x0 $y 60
+    # fingers of a device mirrored in pairs, so that each drain strip lies
+    # beside the other's and not beside a tail strip
     set q {
         A {sg13_hv_pmos 10 2 lb inp tail}
+        a {sg13_hv_pmos 10 2 tail inp lb}
         B {sg13_hv_pmos 10 2 la inn tail}
+        b {sg13_hv_pmos 10 2 tail inn la}
         X {sg13_hv_pmos 10 2 tail tail tail}
     }
-    lassign [mosrow $x0 [expr {$y+1}] {X A A B B X} $q] ylo yhi
+    lassign [mosrow $x0 [expr {$y+1}] {X a A b B X} $q] ylo yhi
     set y [expr {$yhi + 1.0}]
-    lassign [mosrow $x0 [expr {$y+1}] {X B B A A X} $q] ylo yhi
+    lassign [mosrow $x0 [expr {$y+1}] {X b B a A X} $q] ylo yhi
     set y [expr {$yhi + 1.5}]
     tie n tail $x0 $y 60
     r nwell [expr {$x0-1.5}] [expr {$yw}] 61.5 [expr {$y+1.5}]
@@ -37,11 +41,13 @@ proc ota {} {
     tie p vss $x0 $y 120
     set n1 {
         3 {sg13_hv_nmos 10 0.45 la la s3}
+        m {sg13_hv_nmos 10 0.45 s3 la la}
         4 {sg13_hv_nmos 10 0.45 lb la s4}
+        n {sg13_hv_nmos 10 0.45 s4 la lb}
         a {sg13_hv_nmos 1 0.5 lb cc_on ra}
         X {sg13_hv_nmos 10 0.45 vss vss vss}
     }
-    lassign [mosrow $x0 [expr {$y+1}] {a X 3 4 4 3 3 4 4 3 X} $n1 lb] ylo yhi
+    lassign [mosrow $x0 [expr {$y+1}] {a X 3 n 4 m 3 n 4 m X} $n1 lb] ylo yhi
     set n1b {
         5 {sg13_hv_nmos 10 0.45 n5 lb s5}
         R {sg13_hv_nmos 10 0.45 vr vr sr}

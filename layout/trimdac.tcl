@@ -164,8 +164,10 @@ proc trimdac {} {
     # top region levels
     set ytop [dac::row_y $rows]
     set yfan [expr {$ytop + 2.1}]
-    set yla [expr {$yfan + 8.0}]
-    set ylb [expr {$yla + 0.8}]
+    # la and lb buses 2 um apart: their coupling adds to lb's capacitance,
+    # and tau1 grows with it
+    set yla [expr {$yfan + 7.4}]
+    set ylb [expr {$yla + 2.0}]
     set ysw [expr {$ytop + 12.1}]
     set ys2 [expr {$ysw + 1.6}]
     set yvbt [expr {$ysw + 2.4}]
