@@ -19,6 +19,10 @@
 .param vdd=3.3 vddd=1.2 vthr_v=1.74 rsens=1k
 * clock: en at 200 us, done 805 us later; 120 cycles reach 1.205 ms
 .param clk_n1=120 clk_t2=1 clk_n2=1
+* 1 pA/V from every node (rshunt 1e12, against 60 nA in the OTA's branches):
+* without it the extracted core's transient stopped with 'timestep too
+* small' at the short's onset at ss_cold
+.option rshunt=1e12
 .include cal.inc
 Ven   ens 0 pwl(0 0 200u 0 200.005u {vddd})
 Ren   ens en 50

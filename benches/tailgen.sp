@@ -39,8 +39,10 @@ Vinp inp 0 1.0 ac 1
 Vinn inn 0 1.0
 Vd1 d1 0 0.4
 Vd2 d2 0 0.4
-* KLU: with the extracted core the default solver stops on a time step
-.option klu
+* KLU, with 1 pA/V from every node (rshunt 1e12, against nanoamperes in
+* each branch): on the extracted core the default solver, and KLU alone at
+* some layouts, stop with 'timestep too small' at the fast ramp's start-up
+.option klu rshunt=1e12
 .control
 tran 1u 11m 0 10u
 let start_signal = i(vpf)

@@ -71,8 +71,9 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
      - Serious
      - The core is drawn (layout/core.tcl): common-centroid pair, loads
        and DAC bits with dummies, LVS-clean against the schematic, and
-       every bench simulates its C-only extraction. lb's wiring is 56 fF;
-       tau1 10.7 us at tt (design notes 37 and 38, matching as drawn).
+       every bench simulates its C-only extraction. lb's wiring is 36 fF;
+       tau1 9.3 to 10.1 us at the corners, 11.5 us at ff with wcs
+       passives (design notes 37 and 38, matching as drawn).
      - signoff/arostat_core.toml (DRC, LVS, core_gain on the extracted
        core); every row of signoff/arostat.toml on the extracted core; the
        layout fault core_la_lb_swapped; make rules (LU.b and wide-metal

@@ -409,7 +409,16 @@ are of signoff/arostat.toml with the core's extraction.
    56 fF. M6, a cascode with no need to match, went from eight fingers to two
    (and its replica MHA from four to one, at the same current density), which
    took tau1 from 11.7 to 10.7 us at tt (`signoff sim ... ota --corner tt`
-   before and after).
+   before and after). That left 12.6 us at the crossing of ff with wcs
+   passives (3.6 V, 85 C; scratch configuration, see crossings), where rppd's
+   higher resistance raises the load's output resistance. Three more changes
+   took lb to 36.2 fF: the fingers of the pair and of the loads are mirrored
+   in pairs, so that each drain strip lies beside its partner's and not
+   beside a tail or source strip (45.6 fF); the DAC's la and lb buses are
+   2 um apart, not 0.8 (42.9 fF); and every source and drain strip of the
+   OTA's rows is on Metal1 alone, its riser starting from a via at the strip's
+   top (36.2 fF). tau1 is now 9.3 to 10.1 us at the four corners and 11.5 us
+   at ff with wcs passives.
 
 38. **Stepped gains from the default solver.** On the extracted core the
    ota bench's AC gain came out in steps (-6.02, -12.04 dB, phases of
@@ -474,9 +483,9 @@ of a device's centroid from its partner's.
 | trim DAC bits 1 to 7 and the half cell, to the array's centre | 0, 0 um |
 | trim DAC bit 0 (one unit) | -75.8, -1.8 um |
 
-Wiring on the nodes that matter most (`make pex`): lb 56.1 fF, la 54.8 fF,
-n5 103.6 fF, the OTA output 49.2 fF, Rz's end ra 55.5 fF, the Miller
-capacitor's plates 308 fF (top, ca) and 720 fF (bottom, cb), and the DAC's
+Wiring on the nodes that matter most (`make pex`): lb 36.2 fF, la 38.5 fF,
+n5 89.2 fF, the OTA output 36.3 fF, Rz's end ra 55.3 fF, the Miller
+capacitor's plates 308 fF (top, ca) and 719 fF (bottom, cb), and the DAC's
 gate line vbt 6.94 pF (mostly the units' gate poly over field).
 
 What the drawn core changed at tt: the schematic column is the sign-off run
