@@ -91,9 +91,9 @@ Every row that simulates the core simulates its **extracted** layout (make
 pex); the other blocks (bias, tailgen, follower, comparator, shifters,
 transmission gates, detectors) are still schematics, and signoff's own table
 calls such a mixed run "schematic". The figures come from the sign-off run of
-`.ci/run` on a clean clone of commit ecfb2cf (`signoff run
+`.ci/run` on a clean clone of commit 67a5eff (`signoff run
 signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
-signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1496 s on 8 cores).
+signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1563 s on 8 cores).
 The whole table of a run is signoff's own build/signoff/arostat/spec/table.md,
 which `.ci/run` leaves; every row missed stands in signoff/pending with its
 reason. Only SIGNOFF PASS is signed off.
@@ -109,18 +109,18 @@ reason. Only SIGNOFF PASS is signed off.
 | trim span below and above mid code | at least 16.5 mV (project), 15 (limit) | 16.69 to 23.90 mV | trim, four corners, extracted core |
 | trim step | at most 190 uV | 131.4 to 186.8 uV | trim, four corners, extracted core |
 | common spread of the trim step, sigma over mean of 10 seeds | at most 4 % | 3.96 % | trim, tt, 10 seeds, extracted core |
-| OTA gain / crossover / tau1 | 86 dB / 8 kHz / 12 us | 106.4 to 107.0 dB / 2.5 to 4.0 kHz / 10.2 to 11.2 us | ota, four corners, extracted core |
+| OTA gain / crossover / tau1 | 86 dB / 8 kHz / 12 us | 106.4 to 107.0 dB / 2.5 to 4.0 kHz / 9.3 to 10.1 us | ota, four corners, extracted core |
 | OTA gain at ss_hot, the core alone | at least 80 dB | 106.7 dB | ota, signoff/arostat_core.toml, extracted core |
-| loop phase margin at 1 k, 100 k, 10 MOhm / at 100 MOhm | at least 55 / 45 deg | 103.7 to 109.4 / 86.1 deg | loop, extracted core |
+| loop phase margin at 1 k, 100 k, 10 MOhm / at 100 MOhm | at least 55 / 45 deg | 103.7 to 109.5 / 86.1 deg | loop, extracted core |
 | trim gate buffer's phase margin | at least 55 deg | 88.5 to 88.8 deg | biasbuf, four corners, extracted core |
 | 27 C code held at -40 C / at 85 C | at most 0.25 mV | 0.086 / 0.102 mV, worst of 10 seeds | drift, tt, 10 seeds, extracted core |
 | -40 C code held at 85 C / 85 C code at -40 C | at most 0.25 mV | 0.163 / 0.177 mV, worst of 10 seeds | drift, tt, 10 seeds, extracted core |
 | 3.3 V code held at 3.0 V / 3.6 V | at most 0.25 mV | 0.004 / 0.008 mV | drift, tt, 10 seeds, extracted core |
-| power-up, three sequences: sensor peak, settled error | 1.1 V, 0.5 mV | 1.037 V, 0.134 mV worst | powerup, four corners, extracted core |
-| shorted sensor: onset peak / held current | 5 mA / 5 mA | 21.8 to 28.3 mA (missed, pending) / 2.0 to 4.2 mA | short, four corners, 1 kOhm, extracted core |
-| shorted sensor: release peak, settled error 2 ms later | 1.1 V, 0.5 mV | 1.0001 V, 0.059 mV | short, four corners, extracted core |
-| constant-gm bias start after a 10 us ramp | at most 500 us | 59 to 145 us | tailgen, four corners, extracted core as its load |
-| pair's Gm change over -40 to 85 C | at most 1.5 % | 0.43 to 0.60 % | tailgen, four corners, schematic pair |
+| power-up, three sequences: sensor peak, settled error | 1.1 V, 0.5 mV | 1.039 V, 0.134 mV worst | powerup, four corners, extracted core |
+| shorted sensor: onset peak / held current | 5 mA / 5 mA | 21.8 to 28.2 mA (missed, pending) / 2.0 to 4.2 mA | short, four corners, 1 kOhm, extracted core |
+| shorted sensor: release peak, settled error 2 ms later | 1.1 V, 0.5 mV | 1.0001 V, 0.068 mV | short, four corners, extracted core |
+| constant-gm bias start after a 10 us ramp | at most 500 us | 60 to 147 us | tailgen, four corners, extracted core as its load |
+| pair's Gm change over -40 to 85 C | at most 1.5 % | 0.44 to 0.62 % | tailgen, four corners, schematic pair |
 | sensor-voltage noise, 0.1 Hz to 5 kHz (.noise estimate) | at most 30 uV rms | 20.2 to 26.3 uV | noise, four corners, 1 k, 100 k, 10 MOhm, extracted core |
 | comparator offset, 10 seeds | at most 50 mV | 7 mV worst | comparator, tt, 10 seeds, schematic |
 | the core's DRC, LVS, area | zero errors, a match | pass, pass, 3.76e5 um2 | signoff/arostat_core.toml |

@@ -433,7 +433,13 @@ are of signoff/arostat.toml with the core's extraction.
    (gmin and source stepping failed), though the default solver found it;
    1 pA/V from every node (`rshunt=1e12` in ota.sp, against 60 nA in each
    branch) lets KLU find it at every corner: tau1 10.2 to 11.2 us
-   (`signoff sim ... ota --corner tt,ss_hot,ss_cold,ff_hot`).
+   (`signoff sim ... ota --corner tt,ss_hot,ss_cold,ff_hot`). After the last
+   routing changes the sign-off run (clean clone of 621b3f7) stopped with
+   'timestep too small' in tailgen at tt and ff_hot (at the fast ramp's
+   start-up, 66 us) and in short at ss_cold (at the short's onset, 2.5 ms);
+   the same 1 pA/V shunts in tailgen.sp and short.sp let both run through
+   (scratch copies of those runs: start 132 us, 0.45 % Gm change; onset
+   28.2 mA, held 4.17 mA, error 0.068 mV).
 
 39. **The bias's zero-current state after a reset.** In the ota bench on the
    extracted core, the operating point after `reset` (the tau1 run) landed in
@@ -489,13 +495,13 @@ capacitor's plates 308 fF (top, ca) and 719 fF (bottom, cb), and the DAC's
 gate line vbt 6.94 pF (mostly the units' gate poly over field).
 
 What the drawn core changed at tt: the schematic column is the sign-off run
-of the schematic core (clean clone of 7210322), the extracted column
-`signoff sim signoff/arostat.toml ota loop --corner tt` on this layout.
+of the schematic core (clean clone of 7210322), the extracted column the
+sign-off run of this layout (clean clone of 67a5eff).
 
 | figure at tt | schematic | extracted core |
 |---|---|---|
 | OTA gain | 107.02 dB | 106.99 dB |
 | crossover | 3.10 kHz | 3.15 kHz |
-| tau1 | 9.99 us | 10.73 us |
+| tau1 | 9.99 us | 9.78 us |
 | phase margin at 1 k, 100 k, 10 MOhm | 107.5, 108.5, 106.1 deg | 107.2, 108.2, 105.8 deg |
 | phase margin at 100 MOhm | 86.7 deg | 86.1 deg |
