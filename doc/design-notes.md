@@ -303,6 +303,28 @@ sign-off run, so the loop keeps the default solver), and noise cannot use
 KLU, which breaks .noise (signoff/pending). The whole-regulator benches
 (regulate, offset, drift, short, powerup) were not run at the crossings.
 
+On the extracted core (the layout of 67a5eff, `signoff sim xing.toml ota
+trim tailgen biasbuf --corner ...` in the same scratch configuration with the
+core's layout and merged extraction) every row held at the four crossings:
+
+| bench | ss, bcs | ff, wcs | ff, 3.0 V, 85 C | ff, 3.6 V, -40 C |
+|---|---|---|---|---|
+| ota: gain, crossover, tau1 | 106.7 dB, 3.94 kHz, 8.0 us | 106.2 dB, 2.62 kHz, 11.5 us | 106.5 dB, 3.87 kHz, 8.2 us | 107.1 dB, 4.04 kHz, 9.3 us |
+| trim: span below / above, step | 18.73 / 18.59 mV, 146.4 uV | 21.01 / 20.85 mV, 164.2 uV | 16.97 / 16.85 mV, 132.6 uV | 18.93 / 18.79 mV, 147.9 uV |
+| tailgen: start (10 us / 10 ms ramp), current, Gm change | 143 / 4877 us, 14.0 nA, 0.23 % | 60 / 2059 us, 18.2 nA, 0.88 % | 76 / 2311 us, 22.2 nA, 0.19 % | 104 / 3480 us, 14.0 nA, 0.44 % |
+| biasbuf: phase margin | 88.5 deg | 88.7 deg | 88.8 deg | 88.3 deg |
+
+The loop's phase margin at 1 k, 100 k and 10 MOhm was 108.4, 109.5 and
+107.0 deg (ss, bcs), 106.3, 107.3 and 104.9 deg (ff, wcs) and 105.8, 106.6
+and 103.2 deg (ff, 3.0 V, 85 C); noise 18.4 to 18.8, 24.7 to 25.5 and 22.4 to
+23.0 uV at those three crossings (`signoff sim xing.toml loop noise --at
+rsens=1e3,1e5,1e7`). At ff, 3.6 V, -40 C the loop at 100 kOhm and 10 MOhm now
+converges (110.0 and 107.5 deg), but the operating point of the loop at
+1 kOhm and of noise at all three loads does not, and those runs were stopped
+(signoff/pending, crossing_ff_cold). The least margins are tau1 at ff with
+wcs passives (11.5 us against 12, 12.6 us with the first routing of lb) and
+the span at ff, 3.0 V, 85 C (16.85 mV against 16.5).
+
 ## Power-up of the trim reference
 
 32. **A reference of identical DAC units was too slow at power-up.** With the
