@@ -49,8 +49,9 @@ Vthrs vthrs 0 {vthr_v}
 Rthr  vthrs vthr 10k
 XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
 * KLU: on the extracted core the default sparse solver pivots badly and
-* the gain comes out in steps. 1 pA/V from every node (rshunt 1e12, against
-* 60 nA in each branch) lets KLU find the open-Cc operating point at ss_cold.
+* the gain comes out in steps. 1 pA/V from every node (rshunt 1e12: under
+* 0.5 pA at the DAC's nodes against its 120 pA unit, 60 nA in the OTA's
+* branches) lets KLU find the open-Cc operating point at ss_cold.
 .option klu rshunt=1e12
 * the beta multiplier also has a state with no current; each operating
 * point, the one after the reset too, is started at the working one

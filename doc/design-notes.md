@@ -416,7 +416,11 @@ are of signoff/arostat.toml with the core's extraction.
    P+ in the middle of the three PMOS rows more than 20 um from an n-tap
    (18 markers). An n-tap strip now runs between each two rows. In the DAC
    the 144 um units needed eight n-tap rows between the unit rows, placed
-   symmetrically about the centre row.
+   symmetrically about the centre row (238 markers before). In the DAC, too,
+   Magic's DRC found the steering switches' Metal2 strips and gate pads under
+   Metal2's minimum area (M2.d), mended by growing them; and la carried
+   12.2 fF against lb's 10.4 fF because its bus ran beside the nh fan-out
+   row, mended by moving the la bus up (signoff extract of the DAC alone).
 
 37. **tau1 grew by half on the extracted core.** With the first routing the
    wiring on lb was 82 fF against the 30 fF that the schematic estimated, and
