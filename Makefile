@@ -15,7 +15,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot
 SEEDS    ?= 10
 JOBS     ?= $(shell nproc)
 
-.PHONY: all typ corners mc cal test ctrl_smoke meas_test cosim core lvs pex layout_png model calsweep flow datasheet clean
+.PHONY: all typ corners mc cal test ctrl_smoke meas_test cosim core lvs pex layout_png model calsweep model_test flow datasheet clean
 
 all: test
 
@@ -86,7 +86,7 @@ cal: cosim
 # tests and the rules on the core, the core's extraction, the measurements'
 # test decks, then the two sign-off runs side by side, the drawn core's on one
 # core (.ci/run prints signoff/pending after them).
-test: cosim ctrl_smoke rules_test rules pex
+test: cosim ctrl_smoke rules_test model_test rules pex
 	$(MAKE) -j 2 meas_test
 	@echo "signoff run $(CORE_CONFIG) -j 1 (beside the next run; its report follows it)"
 	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/arostat_core.log 2>&1 & core=$$!; \
@@ -125,8 +125,18 @@ build/layout/core_pex.spice: $(LAYOUT_GDS) layout/pex.py cells/core.spice cells/
 layout_png: build/layout/core.gds layout/render.py
 	$(PYTHON) layout/render.py build/layout/core.gds doc/core.png
 
-model calsweep:
-	@echo "make $@: the real-number model (model/arostat_model.sv) is not built yet; see signoff/pending" >&2; exit 2
+# The real-number model: its bench at one corner (block runs, a transistor
+# calibration, the model held at the transistors' code), and its 2,000-offset
+# calibration sweep at the typical and slow corners (build/calsweep/spec/
+# calsweep/CORNER/sweep.txt, which the datasheet plots).
+model: cosim
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model
+calsweep:
+	$(SIGNOFF) sim $(CONFIG) calsweep --corner tt,ss_hot,ss_cold --samples 0 -j 3 --out build/calsweep
+
+# The tests of the model benches' measurements (model/measure.tcl).
+model_test:
+	tclsh tests/model_test.tcl
 flow:
 	@echo "make $@: the controller's OpenROAD flow (flow/) is not built yet; see signoff/pending" >&2; exit 2
 datasheet:

@@ -25,17 +25,44 @@ proc figure {text name} {
     return [expr {double([lindex $found 0])}]
 }
 
-# model parameters from the DC solutions of the weights deck (volts): the
-# offset at code 128, each bit's step from code 0, the half cell's step
-proc trim_weights {e_128 e_0 e_bits e_0_run e_0_search} {
-    if {[llength $e_bits] != 8} {
-        error "trim_weights: 8 single-bit solutions expected, got [llength $e_bits]"
+# de/dix at balance from two targets of the null: negative, since current
+# into lb lowers e
+proc null_slope {e_low ix_low e_high ix_high} {
+    if {$ix_high == $ix_low} {
+        error "null_slope: the two targets drew the same current"
     }
-    set weights [dict create vos $e_128]
-    for {set k 0} {$k < 8} {incr k} {
-        dict set weights w$k [expr {[lindex $e_bits $k] - $e_0}]
+    set slope [expr {($e_high - $e_low) / double($ix_high - $ix_low)}]
+    if {$slope >= 0} {
+        error "null_slope: de/dix is $slope V/A, not negative"
     }
-    dict set weights w_half [expr {$e_0_search - $e_0_run}]
+    return $slope
+}
+
+proc balanced {slope pair} {
+    return [expr {[lindex $pair 0] - $slope * [lindex $pair 1]}]
+}
+
+# model parameters (volts) from the nulled DC solutions, each an {e ix} pair:
+# e - slope ix is the offset the pair would show with no null, taken at balance.
+# vos at code 128, w0..w6 adding each bit to 128, w7 from code 0 to 128, the
+# half cell from its run side to its search side
+proc trim_weights {slope at_128 bits at_0 run search} {
+    if {[llength $bits] != 7} {
+        error "trim_weights: 7 single-bit solutions expected, got [llength $bits]"
+    }
+    foreach pair [list $at_128 $at_0 $run $search {*}$bits] {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+            || ![string is double -strict [lindex $pair 1]]} {
+            error "trim_weights: not an {e ix} pair: '$pair'"
+        }
+    }
+    set vos [balanced $slope $at_128]
+    set weights [dict create vos $vos]
+    for {set k 0} {$k < 7} {incr k} {
+        dict set weights w$k [expr {[balanced $slope [lindex $bits $k]] - $vos}]
+    }
+    dict set weights w7 [expr {$vos - [balanced $slope $at_0]}]
+    dict set weights w_half [expr {[balanced $slope $search] - [balanced $slope $run]}]
     return $weights
 }
 

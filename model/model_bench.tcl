@@ -124,12 +124,19 @@ write_file .spiceinit $init
 
 # ---- block runs: DC weights, OTA, comparator
 set log [ngspice weights model/weights.sp]
-set e_bits {}
-for {set k 0} {$k < 8} {incr k} {
-    lappend e_bits [read_figure $log e_bit_$k]
+proc pair {log name} {
+    return [list [read_figure $log e_$name] [read_figure $log ix_$name]]
 }
-set params [trim_weights [read_figure $log e_128] [read_figure $log e_0] $e_bits \
-                [read_figure $log e_0_run] [read_figure $log e_0_search]]
+if {[catch {null_slope {*}[pair $log low] {*}[pair $log high]} slope]} {
+    fail $slope
+}
+set bits {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend bits [pair $log bit_$k]
+}
+if {[catch {trim_weights $slope [pair $log 128] $bits [pair $log 0] [pair $log run] [pair $log search]} params]} {
+    fail $params
+}
 dict set params v_gate [read_figure $log v_gate]
 
 set log [ngspice ota benches/ota.sp]
@@ -138,8 +145,8 @@ set tau1_us [read_figure $log tau1_us]
 dict set params gain [gain_linear $gain_db]
 dict set params tau1 [expr {$tau1_us * 1e-6}]
 
-set log [ngspice comparator benches/comparator.sp]
-dict set params v_cmp [expr {[read_figure $log offset_1v75_mv] * 1e-3}]
+set log [ngspice comparator model/comparator.sp]
+dict set params v_cmp [expr {[read_figure $log v_cmp_mv] * 1e-3}]
 
 # ---- transistor calibration
 if {$mode eq "model"} {

@@ -1,37 +1,135 @@
-* weights: the model's DC parameters from the regulator at 100 kOhm with the
-* code held: e = Vsens - 1.000 V at code 128, at code 0 and at each single bit
-* (th on its run side), and at code 0 with the half cell on the search side;
-* and the follower's gate level against vthr. One sweep steps the code from 0
-* to 128, each point from the solution before it; a point that fails is an
-* error.
-.include ../benches/cells.inc
-.param vdd=3.3 vddd=1.2 vthr_v=1.74 rsens=1e5 code=128
-.include ../benches/held.inc
-* KLU as in the trim bench: the default solver failed at ff, -40 C, 3.6 V
-.option klu
-Rsl  top sense 1
-.csparam vddd_v={vddd}
+* weights: the model's DC parameters, on the core open loop as in the ota
+* bench (loaded by the follower at 100 kOhm and by the comparator), with two
+* servos: the output's holds out at vthr through inn, so that e = v(inn) -
+* v(inp) is the input-referred offset; a second one sinks a current ix into the
+* Miller node lb that holds e near 0. The pair then stays at balance, where it
+* is linear, whatever the code: a weight taken from e alone at code 0 or 255
+* (e near +-20 mV) came out 1 % to 2 % off, from the pair's own curvature.
+* ix is read at code 128, at each single bit added to it, at code 0, and at
+* code 128 with the half cell on the search side; two targets of e at code 128
+* give de/dix, which turns each current into input-referred volts.
+* v_gate is vthr minus the gate level that puts 1.000 V on the sensor, taken
+* as v(top) - 1.0 V with the follower's gain as 1 (a few mV, which the model
+* divides by the OTA's gain).
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/bias.spice
+.include ../cells/tailgen.spice
+.include ../cells/ota.spice
+.include ../cells/trimdac.spice
+.include ../cells/core.spice
+.include ../cells/follower.spice
+.include ../cells/comparator.spice
+.param vdd=3.3 vddd=1.2 vthr_v=1.74 thrun=1 gx=1m
+Vdd   vdds 0 {vdd}
+Rdd   vdds vdd 1
+Vddd  vddd 0 {vddd}
+Ibias vdd ibias 1u
+Ribias vdd ibias 1g
+XB ibias vbp vbn vbc vbt vbt vbl vdd 0 bias
+XTG vbtail vbcas vbp vdd 0 tailgen
+
+* the code as a voltage, each bit and its complement at vdd levels (after the
+* level shifters); the half cell from thrun
+Vindex index 0 0
+Bcode code 0 v=pwl(v(index), 0,128, 1,129, 2,130, 3,132, 4,136, 5,144, 6,160, 7,192, 8,0)
+.func bit(c,k) {floor(floor(c+0.5)/2^k) - 2*floor(floor(c+0.5)/2^(k+1))}
+Bt0 t0 0 v={vdd}*bit(v(code),0)
+Bt1 t1 0 v={vdd}*bit(v(code),1)
+Bt2 t2 0 v={vdd}*bit(v(code),2)
+Bt3 t3 0 v={vdd}*bit(v(code),3)
+Bt4 t4 0 v={vdd}*bit(v(code),4)
+Bt5 t5 0 v={vdd}*bit(v(code),5)
+Bt6 t6 0 v={vdd}*bit(v(code),6)
+Bt7 t7 0 v={vdd}*bit(v(code),7)
+Bb0 t0b 0 v={vdd}*(1-bit(v(code),0))
+Bb1 t1b 0 v={vdd}*(1-bit(v(code),1))
+Bb2 t2b 0 v={vdd}*(1-bit(v(code),2))
+Bb3 t3b 0 v={vdd}*(1-bit(v(code),3))
+Bb4 t4b 0 v={vdd}*(1-bit(v(code),4))
+Bb5 t5b 0 v={vdd}*(1-bit(v(code),5))
+Bb6 t6b 0 v={vdd}*(1-bit(v(code),6))
+Bb7 t7b 0 v={vdd}*(1-bit(v(code),7))
+Vth  th 0 {thrun*vdd}
+Bthb thb 0 v={vdd}-v(th)
+Vcc  cch  0 {vdd}
+Vccb cchb 0 0
+Vlo  lo 0 0
+Vhi  hi 0 {vdd}
+
+* reference 1.000 V behind 1 kOhm
+Vrefs vrefs 0 1.0
+Rref  vrefs inp 1k
+XC inp inn out cch cchb t0 t1 t2 t3 t4 t5 t6 t7 t0b t1b t2b t3b t4b t5b t6b t7b th thb vbtail vbcas vbt vdd 0 core
+
+* servo: out held at vthr, inn - inp is the offset
+Esv  sv 0 out 0 1
+Vsh  sv sx {vthr_v-1.0}
+Ein  inn 0 sx 0 1
+
+* null: ix = gx (e - target) into lb; 1 mS holds e within 15 uV at the
+* largest bit, and the rest is taken out with de/dix
+Eerr err 0 inn inp 1
+Vtarget err errt 0
+Gx   0 xc.lb errt 0 {gx}
+
+* loads: follower with its sensor, comparator in its reset phase
+XF out force cch cchb vbl vdd 0 follower
+Rforce force top 1
+Clead top 0 10p
+Rsens top 0 100k
+Vthrs vthrs 0 {vthr_v}
+Rthr  vthrs vthr 10k
+XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
+
+* KLU and 1 pA/V shunts, as in the ota bench
+.option klu rshunt=1e12
+.nodeset v(vbtail)={vdd-0.6} v(vbcas)={vdd-0.85} v(out)={vthr_v} v(inn)=1.0
+.csparam vdd_v={vdd} gx_v={gx}
 .control
-save top vref vthr xdut.out
+save inp inn out top errt
 op
-let e_128 = v(top) - v(vref)
-let v_gate = v(vthr) - v(xdut.out)
-print e_128 v_gate
-dc vcode 0 128 1
-let e_code = v(top) - v(vref)
-let e_0 = e_code[0]
-print e_0
-let k = 0
-while k le 7
-  let e_point = e_code[2^k]
-  echo "e_bit_$&k = $&e_point"
-  let k = k + 1
-end
-alter vcode dc=0
-dc vch $&vddd_v 0 -$&vddd_v
-let e_half = v(top) - v(vref)
-let e_0_run = e_half[0]
-let e_0_search = e_half[1]
-print e_0_run e_0_search
+let v_gate = v(top) - 1.0
+print v_gate
+dc vindex 0 8 1
+let e_code = v(inn) - v(inp)
+let ix_code = gx_v * v(errt)
+let e_128 = e_code[0]
+let ix_128 = ix_code[0]
+let e_bit_0 = e_code[1]
+let ix_bit_0 = ix_code[1]
+let e_bit_1 = e_code[2]
+let ix_bit_1 = ix_code[2]
+let e_bit_2 = e_code[3]
+let ix_bit_2 = ix_code[3]
+let e_bit_3 = e_code[4]
+let ix_bit_3 = ix_code[4]
+let e_bit_4 = e_code[5]
+let ix_bit_4 = ix_code[5]
+let e_bit_5 = e_code[6]
+let ix_bit_5 = ix_code[6]
+let e_bit_6 = e_code[7]
+let ix_bit_6 = ix_code[7]
+let e_0 = e_code[8]
+let ix_0 = ix_code[8]
+print e_128 ix_128 e_bit_0 ix_bit_0 e_bit_1 ix_bit_1 e_bit_2 ix_bit_2 e_bit_3 ix_bit_3
+print e_bit_4 ix_bit_4 e_bit_5 ix_bit_5 e_bit_6 ix_bit_6 e_0 ix_0
+dc vtarget 0 100u 100u
+let e_slope = v(inn) - v(inp)
+let ix_slope = gx_v * v(errt)
+let e_low = e_slope[0]
+let ix_low = ix_slope[0]
+let e_high = e_slope[1]
+let ix_high = ix_slope[1]
+print e_low ix_low e_high ix_high
+dc vth $&vdd_v 0 -$&vdd_v
+let e_half = v(inn) - v(inp)
+let ix_half = gx_v * v(errt)
+let e_run = e_half[0]
+let ix_run = ix_half[0]
+let e_search = e_half[1]
+let ix_search = ix_half[1]
+print e_run ix_run e_search ix_search
 .endc
 .end

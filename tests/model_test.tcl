@@ -51,18 +51,34 @@ check_error figure_nan {figure [case_text model_log_bad_nan.txt] gain_db} "*not 
 check_error figure_unit {figure [case_text model_log_bad_text.txt] tau1_us} "*not a number*"
 check_error figure_twice {figure [case_text model_log_bad_twice.txt] tau1_us} "*different values*"
 
-# trim_weights: bit 3 steps -1.168 mV from code 0, the half cell +73 uV
+# null_slope: 100 uV of target for -0.16 nA is -6.25e5 V/A (1.6 uS); a
+# positive slope or equal currents are errors
+check slope_known [null_slope 0.0 0.0 100e-6 -0.16e-9] -6.25e5 1e-9
+check slope_swapped [null_slope 100e-6 -0.16e-9 0.0 0.0] -6.25e5 1e-9
+check_error slope_sign {null_slope 0.0 0.0 100e-6 0.16e-9} "*not negative*"
+check_error slope_flat {null_slope 0.0 1e-9 100e-6 1e-9} "*same current*"
+
+# trim_weights: with a slope of -6.25e5 V/A a pair {e ix} reads e + 6.25e5 ix.
+# At code 128 -0.2 uV and -0.16 nA: vos -100.2 uV. Bit 3 added: -2 uV and
+# -1.9 nA, so w3 = -1189.5 - (-100.2) uV. Code 0: +31 uV and +31 nA, so
+# w7 = -100.2 - 19406 uV. Half cell: run side as at 128, search side -0.05
+# uV and -0.05 nA, so w_half = -31.3 + 100.2 uV
+set slope -6.25e5
+set at_128 {-0.2e-6 -0.16e-9}
 set bits {}
-for {set k 0} {$k < 8} {incr k} {
-    lappend bits [expr {0.0185 - 146e-6 * (1 << $k)}]
+for {set k 0} {$k < 7} {incr k} {
+    lappend bits [list -0.2e-6 [expr {-0.16e-9 - 0.24e-9 * (1 << $k)}]]
 }
-set weights [trim_weights -3.1e-4 0.0185 $bits 0.0185 0.018573]
-check weights_vos [dict get $weights vos] -3.1e-4
-check weights_w0 [dict get $weights w0] -146e-6 1e-6
-check weights_w3 [dict get $weights w3] -1.168e-3 1e-6
-check weights_w7 [dict get $weights w7] -18.688e-3 1e-6
-check weights_half [dict get $weights w_half] 73e-6 1e-6
-check_error weights_count {trim_weights 0 0 {1 2 3} 0 0} "*8 single-bit*"
+lset bits 3 {-2e-6 -1.9e-9}
+set weights [trim_weights $slope $at_128 $bits {31e-6 31e-9} $at_128 {-0.05e-6 -0.05e-9}]
+check weights_vos [dict get $weights vos] -100.2e-6 1e-6
+check weights_w0 [dict get $weights w0] -150e-6 1e-6
+check weights_w3 [dict get $weights w3] -1089.3e-6 1e-6
+check weights_w6 [dict get $weights w6] -9600e-6 1e-6
+check weights_w7 [dict get $weights w7] -19506.2e-6 1e-6
+check weights_half [dict get $weights w_half] 68.9e-6 1e-6
+check_error weights_count {trim_weights $slope $at_128 [lrange $bits 0 5] {31e-6 31e-9} $at_128 $at_128} "*7 single-bit*"
+check_error weights_garbled {trim_weights $slope $at_128 $bits {31e-6} $at_128 $at_128} "*not an {e ix} pair*"
 
 # gain_linear: 100 dB is 1e5, 6.0206 dB is 2
 check gain_100db [gain_linear 100] 1e5 1e-9
