@@ -69,6 +69,18 @@ rules: core
 rules_test:
 	tclsh tests/rules_test.tcl
 
+# The controller's bench around the model and its reset test in Icarus
+# (command benches, no corners); the tests of their readers and of the reset
+# bench on a copy with an output left out of the reset.
+.PHONY: logic reset logic_test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic
+reset:
+	$(SIGNOFF) sim $(CONFIG) reset --corner tt --out build/reset
+logic_test:
+	tclsh tests/logic_test.tcl
+	tclsh tests/reset_test.tcl
+
 # The whole regulator on transistors at 27 C (tt); then every bench at every
 # corner; then the benches that read mismatch, over fixed seeds at tt.
 typ: cosim
