@@ -9,7 +9,12 @@ module logic_tb;
   localparam int SEARCH = 8 * (W + 1);
   localparam int RESTORE = 4;
   localparam int CAL_CLOCKS = SETTLE + SEARCH + RESTORE;
-  localparam int EXIT = SYNC + 1;               // edge after the trigger on which the safe state is left
+
+  // Every calibration starts from a trigger (en, vdd_ok or the reset's release)
+  // set at a falling edge. Two rising edges fill the synchronisers and the
+  // third leaves the safe state; the clocks to done are the rising edges after
+  // that one, up to and including the edge on which done rises.
+  localparam int EXIT = SYNC + 1;
   localparam int MAX_EDGES = 200;
   localparam int HOLD = 6;                      // edges kept after done
   localparam real TIE_BAND = 10.0e-6;           // settling left after W clocks, with margin
@@ -38,6 +43,7 @@ module logic_tb;
   int failures = 0;
   int checks = 0;
   int ties = 0;
+  int searches = 0;
   string name = "setup";
 
   // the model's parameters, kept here too for the ideal code
@@ -135,7 +141,7 @@ module logic_tb;
   // The search switches between two neighbours where the half cell puts the
   // upper code on the threshold, not at their midpoint: near that midpoint
   // either code is accepted.
-  task automatic ideal_code(output logic [7:0] best, output logic [7:0] other, output logic tie);
+  task automatic ideal_code(output logic [7:0] best, output logic [7:0] other, output logic near_tie);
     logic [7:0] second;
     real step;
     best = 8'd0;
@@ -147,10 +153,11 @@ module logic_tb;
     else if (magnitude(e_run(best - 8'd1)) < magnitude(e_run(best + 8'd1))) second = best - 8'd1;
     else second = best + 8'd1;
     step = magnitude(e_run(best) - e_run(second));
-    tie = (magnitude(e_run(second)) - magnitude(e_run(best)))
+    near_tie = (magnitude(e_run(second)) - magnitude(e_run(best)))
           < 2.0 * (TIE_BAND + magnitude(half - step / 2.0) + magnitude(threshold));
-    other = tie ? second : best;
-    if (tie) ties++;
+    other = near_tie ? second : best;
+    if (near_tie) ties++;
+    searches++;
   endtask
 
   // the rounding search's own result: the highest code whose trial, half cell
@@ -541,7 +548,7 @@ module logic_tb;
     reset_case("reset in run", 95, -3.0e-3, 15.33e-3);
     calibrate("after the resets", 0.52e-3);
 
-    $display("logic_tb: %0d offsets within a tie band, either neighbour accepted", ties);
+    $display("logic_tb: %0d of %0d searches near a tie, either neighbour accepted", ties, searches);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

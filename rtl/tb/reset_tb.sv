@@ -1,17 +1,5 @@
 `timescale 1ns / 1ps
 
-// Every output bit must be known:
-//   - from the moment reset is asserted and at every edge in reset, with every
-//     input unknown;
-//   - on the two edges after release while the inputs are still unknown, in
-//     which the synchronisers fill and the state machine sees only their
-//     reset value;
-//   - once the inputs have taken levels and the synchronisers have passed them
-//     (three edges), at every edge of a calibration and of an override;
-//   - after release with the inputs already at their levels, at every edge.
-// The edges on which the state machine sees a synchronised unknown are not
-// sampled: what an unknown condition does there is the simulator's choice,
-// not the design's.
 module reset_tb;
 
   localparam real T_CLK = 10_000.0;             // ns, 100 kHz
@@ -100,6 +88,18 @@ module reset_tb;
     sample_edges(EXIT + 1, {when, ", en low"});
   endtask
 
+  // Every output bit must be known:
+  //   - from the moment reset is asserted and at every edge in reset, with
+  //     every input unknown;
+  //   - on the two edges after release while the inputs are still unknown,
+  //     in which the synchronisers fill and the state machine sees only their
+  //     reset value;
+  //   - once the inputs have taken levels and the synchronisers have passed
+  //     them (three edges), at every edge of a calibration and an override;
+  //   - after a release with the inputs already at their levels, at every edge.
+  // The edges on which the state machine sees a synchronised unknown are not
+  // sampled: what an unknown condition does there is the simulator's choice,
+  // not the design's.
   initial begin
     // power-on: unknown inputs, reset undriven
     repeat (3) @(posedge clk);
