@@ -512,16 +512,18 @@ module logic_tb;
     calibrate("unequal b beyond 0", -28.0e-3);
     sweep("unequal b sweep", 48);
 
-    // en and vdd_ok dropped in every phase, then a full calibration
+    // en and vdd_ok dropped in every phase, then a full calibration; a drop
+    // after edge n reaches the state machine on edge n + 3 (settle 4 to 5,
+    // bit 7 6 to 14, each later bit 9 edges on, restore 78 to 81)
     set_weights(150.0e-6, 0.0, 0.0, 1.0e5, 0.0, 0.0);
-    abort("en low in settle", 1'b0, 4, 3.0e-3, -5.02e-3);
-    abort("en low in search bit 7", 1'b0, 10, 3.0e-3, -5.02e-3);
-    abort("en low in search bit 4", 1'b0, 40, -7.3e-3, 11.22e-3);
-    abort("en low in search bit 0", 1'b0, 75, 12.0e-3, -2.03e-3);
-    abort("en low in restore", 1'b0, 79, 1.0e-3, 4.41e-3);
+    abort("en low in settle", 1'b0, 1, 3.0e-3, -5.02e-3);
+    abort("en low in search bit 7", 1'b0, 8, 3.0e-3, -5.02e-3);
+    abort("en low in search bit 4", 1'b0, 34, -7.3e-3, 11.22e-3);
+    abort("en low in search bit 0", 1'b0, 70, 12.0e-3, -2.03e-3);
+    abort("en low in restore", 1'b0, 76, 1.0e-3, 4.41e-3);
     abort("en low in run", 1'b0, 90, -1.0e-3, 9.97e-3);
-    abort("vdd_ok low in search bit 6", 1'b1, 20, 3.0e-3, -12.04e-3);
-    abort("vdd_ok low in search bit 2", 1'b1, 60, -4.0e-3, 8.49e-3);
+    abort("vdd_ok low in search bit 6", 1'b1, 16, 3.0e-3, -12.04e-3);
+    abort("vdd_ok low in search bit 2", 1'b1, 52, -4.0e-3, 8.49e-3);
     abort("vdd_ok low in run", 1'b1, 100, 6.0e-3, -0.61e-3);
 
     // straps: codes whose nibble swap and bit reversal differ from them
