@@ -69,6 +69,11 @@ rules: core
 rules_test:
 	tclsh tests/rules_test.tcl
 
+# The test cases of the flow's report readers (tests/cases/flow_*).
+.PHONY: flow_test
+flow_test:
+	tclsh tests/flow_test.tcl
+
 # The whole regulator on transistors at 27 C (tt); then every bench at every
 # corner; then the benches that read mismatch, over fixed seeds at tt.
 typ: cosim
@@ -127,8 +132,10 @@ layout_png: build/layout/core.gds layout/render.py
 
 model calsweep:
 	@echo "make $@: the real-number model (model/arostat_model.sv) is not built yet; see signoff/pending" >&2; exit 2
+# The controller through the stock OpenROAD flow, then its DRC count and its
+# slack at each stdcell corner (the command bench flow).
 flow:
-	@echo "make $@: the controller's OpenROAD flow (flow/) is not built yet; see signoff/pending" >&2; exit 2
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow
 datasheet:
 	@echo "make $@: the datasheet is not built yet; see signoff/pending" >&2; exit 2
 
