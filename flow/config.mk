@@ -1,4 +1,3 @@
-# The controller through the stock ORFS flow on ihp-sg13g2 (flow/run.tcl)
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME = arostat_ctrl
