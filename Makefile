@@ -81,6 +81,11 @@ logic_test:
 	tclsh tests/logic_test.tcl
 	tclsh tests/reset_test.tcl
 
+# The test cases of the flow's report readers (tests/cases/flow_*).
+.PHONY: flow_test
+flow_test:
+	tclsh tests/flow_test.tcl
+
 # The whole regulator on transistors at 27 C (tt); then every bench at every
 # corner; then the benches that read mismatch, over fixed seeds at tt.
 typ: cosim
@@ -98,7 +103,7 @@ cal: cosim
 # tests and the rules on the core, the core's extraction, the measurements'
 # test decks, then the two sign-off runs side by side, the drawn core's on one
 # core (.ci/run prints signoff/pending after them).
-test: cosim ctrl_smoke rules_test model_test rules pex
+test: cosim ctrl_smoke rules_test model_test logic_test flow_test rules pex
 	$(MAKE) -j 2 meas_test
 	@echo "signoff run $(CORE_CONFIG) -j 1 (beside the next run; its report follows it)"
 	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/arostat_core.log 2>&1 & core=$$!; \
@@ -149,8 +154,11 @@ calsweep:
 # The tests of the model benches' measurements (model/measure.tcl).
 model_test:
 	tclsh tests/model_test.tcl
+
+# The controller through the stock OpenROAD flow, then its DRC count and its
+# slack at each stdcell corner (the command bench flow).
 flow:
-	@echo "make $@: the controller's OpenROAD flow (flow/) is not built yet; see signoff/pending" >&2; exit 2
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow
 datasheet:
 	@echo "make $@: the datasheet is not built yet; see signoff/pending" >&2; exit 2
 
