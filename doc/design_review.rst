@@ -23,16 +23,23 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
        on both plates; W = 8 clocks a bit. tau1 is 9.8 to 10.5 us at every
        corner, against 12 us.
      - Row ota_tau1 at every corner; offset over 10 seeds at tt and ss_cold;
-       regulate over 10 seeds. The model's share is pending (model).
+       regulate over 10 seeds; the real-number model, which settles the
+       Miller node with tau1 for W clocks before each strobe (rows
+       model_agreement, calsweep_over_limit and calsweep_worst at tt,
+       ss_hot and ss_cold; the logic bench around the model).
    * - R2
      - The search truncated, and the step grew with temperature, so the
        residual passed 150 uV.
      - Serious
      - Half cell on the search side, flipped at restore (rounding search).
        The step is now set by a resistor, not temperature: 132 to 187 uV over
-       the corners. One seed of 10 at ss_cold still leaves 170 uV (pending).
+       the corners, and 110.8 uV at most is left over 10 seeds at tt and at
+       ss_cold (extracted core). The model runs the same rounding search
+       through the RTL over 2,000 offsets at tt, ss_hot and ss_cold.
      - Row trim_lsb at every corner; residual_offset over 10 seeds at tt and
-       ss_cold; meas_search and meas_span test decks.
+       ss_cold; meas_search and meas_span test decks; rows calsweep_over_limit
+       and calsweep_worst (the model's sweep); the logic bench's rounding
+       cases.
    * - R3
      - The OTA's gain budget at ss_hot equalled its limit.
      - Moderate

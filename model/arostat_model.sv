@@ -52,8 +52,9 @@ module arostat_model (
     return target + (x_from - target) * $exp(-($realtime * 1.0e-9 - t_from) / tau1);
   endfunction
 
-  // open loop: a new trial code starts a first-order step of the Miller node
-  always @(trim or th or tie) begin
+  // open loop: a new trial code, or a new offset, starts a first-order step
+  // of the Miller node (the weights are set once, before the first run)
+  always @(trim or th or tie or vos or w_half) begin
     x_from = x_now();
     t_from = $realtime * 1.0e-9;
     target = e_code(trim, !th);
@@ -69,6 +70,6 @@ module arostat_model (
 
   // run: the loop holds Vsens at Vref plus the held code's error
   assign running = !tie && cc_on && fol_on;
-  always @(trim or th or running) err = e_code(trim, !th);
+  always @(trim or th or running or vos or w_half) err = e_code(trim, !th);
 
 endmodule

@@ -501,6 +501,35 @@ are of signoff/arostat.toml with the core's extraction.
    copies). The drawn core's configuration now runs beside the main one, on
    one core.
 
+## The model and the controller's flow
+
+42. **The model's weights disagreed with the transistors by 0.43 mV.** The
+   first weights deck took each bit's step from the closed-loop error at code
+   0 and at each single bit, where the pair sits 10 to 20 mV off balance. The
+   pair's curvature there made the lower seven bits sum to 1.8 steps more
+   than bit 7, so the model held at the transistors' code (127) read -382 uV
+   where the transistors read +50 uV (`signoff sim signoff/arostat.toml model
+   --corner tt`, extracted core). A transient run with the code held at 127
+   read +49.8 uV from 1.4 to 6 ms, so the transistors were settled. Fix: the
+   weights deck holds the pair at balance with a second servo, a current into
+   lb, and reads each bit as that current, turned into volts by de/dix at
+   balance (model/weights.sp). The model then chose code 127 itself and
+   agreed within 0.0098 mV at tt, 0.0091 at ss_hot and 0.0133 at ss_cold
+   (`signoff sim ... model calsweep --corner tt,ss_hot,ss_cold`).
+43. **The weights took 8 min 45 s a corner.** One DC sweep of the code from 0
+   to 128 on the whole regulator took 4 to 5 s a point. With the pair held at
+   balance the circuit barely moves from one code to the next: the core alone
+   with its two servos solves the 11 points, de/dix and the half cell in 47 s.
+44. **Hold repair stopped the flow.** The first ORFS run stopped in CTS with
+   RSZ-0060 (the buffer count) after 101 hold buffers, with hold misses of up
+   to 2.1 ns: the clock uncertainty of 1 ns applied to hold as well as setup.
+   Fix: 1 ns for setup and 0.05 ns for hold (flow/constraint.sdc); the flow
+   then inserted 42 hold buffers and finished.
+45. **The core came out under 100 um.** CORE_AREA 20 20 120 120 snapped to
+   99.84 x 94.50 um, because its lower corner moves to the site and row grid.
+   Fix: 20 20 126 126 in a 146 um die (core 105.60 x 102.06 um, about 20 um
+   to the die's edge), which the platform's power ring needs.
+
 ## Matching as drawn
 
 Centroids are printed by `make core` from the script's placement; offsets are
