@@ -13,9 +13,12 @@ controller runs in ngspice's d_cosim through Verilator. The OTA's tail comes
 from a constant-gm bias, so the trim correction found at power-up holds when
 the chip warms or cools. The core (the OTA with its trim DAC) is drawn in
 Magic Tcl, and every bench simulates its extraction; the design is closed at
-the four corners and over mismatch on it. The real-number model comes next.
-What is not met or not built yet is listed in `signoff/pending`, which CI
-prints.
+the four corners and over mismatch on it. A real-number model, driven by the
+controller's RTL and fed from block simulations at each corner, carries the
+calibration over 2,000 offsets, and the controller has its own self-checking
+bench, a reset test in Icarus and a run through the kit's stock OpenROAD
+flow. The datasheet is doc/datasheet.md. What is not met or not built yet is
+listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -59,6 +62,11 @@ prints.
 | layout/core.tcl, layout/ota.tcl, layout/trimdac.tcl, layout/lib.tcl | the drawn core: Magic Tcl that places the kit's devices from Magic's IHP generators and draws straight wires |
 | layout/extblock.py, layout/pex.py, layout/render.py | GDS fix-up (EXTBlock over rppd), the merged extraction the benches simulate, the layout picture |
 | layout/rules.tcl | LU.b and the wide-metal spacing rules measured on a GDS, in plain Tcl, with test cases under tests/cases/rules_* |
+| model/arostat_model.sv, model/model_run.sv | the real-number model of the OTA with its trim DAC and the comparator, and the controller driving it through a calibration, an override and the sweep |
+| model/model_bench.tcl, model/weights.sp, model/comparator.sp, model/cal.sp, model/measure.tcl | the command benches model and calsweep: the model's block runs, one transistor calibration, and their measurements (tests/model_test.tcl) |
+| rtl/tb/logic_tb.sv, rtl/tb/reset_tb.sv, rtl/tb/*.tcl | the controller's self-checking bench around the model and its reset test (command benches logic and reset; tests/logic_test.tcl, tests/reset_test.tcl) |
+| flow/ | the controller through the stock ORFS flow on ihp-sg13g2 (config.mk, constraint.sdc, run.tcl) and the command bench flow with its report readers (tests/flow_test.tcl) |
+| doc/datasheet.tcl, doc/plots/ | the datasheet's generator and its gnuplot scripts (make datasheet) |
 
 The controller's timing is in doc/design-notes.md, each design failure met with
 its cause and fix is there too, and doc/design_review.rst is the review table.
@@ -84,6 +92,43 @@ kit's deck, an LVS match of the core, the OTA and the DAC, and the OTA's gain
 on the extracted core at ss_hot. `make rules` measures LU.b and the
 wide-metal spacing on the core's GDS with the project's own script. The
 picture is made by `make layout_png` (layout/render.py).
+
+## Model and controller
+
+The model (model/arostat_model.sv) follows the equations of the calibration.
+The input-referred offset at a code is
+
+    e(code, th) = vos + sum_k w_k (code_k - [k = 7]) + (th ? 0 : w_half)
+
+with vos the offset at code 128 and w_k each bit's weight, all taken at the
+pair's balance. With Cc open the Miller node relaxes to e with tau1 after each
+new trial code, the latch keeps the bit when gain x exceeds the comparator's
+offset plus vthr's distance from the follower's gate level, and once the loop
+runs the held error is e(code, run side). The controller that drives it is
+rtl/arostat_ctrl.sv itself, so the model runs the same rounding search with
+the same W.
+
+Its parameters come from block runs at the corner, made in the same command
+bench (model/model_bench.tcl on signoff's header and netlists):
+model/weights.sp holds the extracted core at balance with a current into lb
+and reads vos, the eight bit weights and the half cell; benches/ota.sp gives
+the gain and tau1; model/comparator.sp the comparator's offset. The bench
+`model` then calibrates the whole regulator on transistors with the
+controller in d_cosim (model/cal.sp, 100 kOhm), holds the model at the code
+the transistors chose and prints agree_mv, the difference of the two held
+errors. Both `model` and `calsweep` run 2,000 offsets (seed 1) spread over the
+span and a fifth of it beyond each end through the RTL, and print
+sweep_worst_uv and sweep_over_limit for the offsets inside the span.
+
+The controller's own bench (rtl/tb/logic_tb.sv) drives the RTL around the
+model through offsets across and beyond the span with ideal and unequal
+weights, en and vdd_ok dropped in each phase, overrides and resets, and
+checks the code against the rounding search's ideal, 78 clocks to done, the
+restore order and the safe state. The reset test (rtl/tb/reset_tb.sv) holds
+every input unknown through power-on and reset and counts the outputs that
+are X or Z. flow/ takes the controller through ORFS (146 um die, 282 cells)
+with CORNERS slow and fast, and the bench `flow` times the routed design at
+each stdcell corner alone with a 5 % derate.
 
 ## Results
 
@@ -134,7 +179,7 @@ outside CI, recorded in doc/design-notes.md.
 
 | target | what it does |
 |---|---|
-| `make test` | the test command, which CI (`.ci/run`) runs: builds the controller for d_cosim, runs its smoke test (tests/cases/ctrl_smoke.cir), the rules script's tests and the rules on the core, the extraction (`make pex`) and the measurements' test decks (`make meas_test`), then `signoff run signoff/arostat_core.toml` and `signoff run signoff/arostat.toml`, whole |
+| `make test` | the test command, which CI (`.ci/run`) runs: builds the controller for d_cosim, runs its smoke test (tests/cases/ctrl_smoke.cir), the tests of the Tcl measurements (rules, model, logic and reset, flow), the rules on the core, the extraction (`make pex`) and the measurements' test decks (`make meas_test`), then `signoff run signoff/arostat_core.toml` and `signoff run signoff/arostat.toml`, whole |
 | `make meas_test` | the test decks of the benches' measurements (tests/cases/meas_*.sp on the snippets in benches/meas), one ngspice each; a deck named `_bad` must fail with its snippet's Error line |
 | `make typ` | the whole regulator (bench regulate) on transistors at tt, 27 C |
 | `make corners` | every bench at tt, ss_hot, ss_cold and ff_hot |
@@ -145,14 +190,21 @@ outside CI, recorded in doc/design-notes.md.
 | `make pex` | the core's C-only extraction, merged (build/layout/core_pex.spice), and the wiring on its main nodes |
 | `make rules`, `make rules_test` | LU.b and the wide-metal spacing on the core's GDS (layout/rules.tcl); the script's test cases |
 | `make layout_png` | doc/core.png from the core's GDS |
-| `make model`, `make calsweep`, `make flow`, `make datasheet` | not built yet: each stops with a message and exit 2 |
+| `make model` | the model bench at tt: block runs, a transistor calibration, the model at its code (build/model) |
+| `make calsweep` | the model's 2,000-offset sweep at tt, ss_hot and ss_cold (build/calsweep/spec/calsweep/CORNER/sweep.txt) |
+| `make logic`, `make reset` | the controller's bench around the model and its reset test, in Icarus |
+| `make flow` | the controller through ORFS and the flow bench (build/flow) |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run and the sweep; installs gnuplot-nox when it is missing |
+| `make model_test`, `make logic_test`, `make flow_test` | the tests of the Tcl measurements of the model, controller and flow benches |
 
 ## Tools
 
 The project needs, on the machine: GNU make, ngspice 45 with the kit's OSDI
-models, Verilator 5 (through ngspice's vlnggen), Magic 8.3 and netgen,
-KLayout's Python module ($PYTHON_EXE), tclsh, the IHP SG13G2 kit under
-$PDK_ROOT, and `signoff`, the project's sign-off tool. `.ci/run` installs the
+models, Verilator 5 (through ngspice's vlnggen), Icarus Verilog 12 or later,
+Yosys and OpenROAD with the ORFS flow ($FLOW_HOME), Magic 8.3 and netgen,
+KLayout's Python module ($PYTHON_EXE), tclsh, gnuplot (Debian's gnuplot-nox,
+which make datasheet installs), the IHP SG13G2 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off tool. `.ci/run` installs the
 Debian packages it uses and fails when a tool is missing.
 
 `signoff run signoff/arostat.toml` judges every row of the locked
