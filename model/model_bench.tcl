@@ -95,6 +95,11 @@ proc read_figure {log name} {
     return $value
 }
 
+# one nulled solution of the weights deck: {e ix}
+proc pair {log name} {
+    return [list [read_figure $log e_$name] [read_figure $log ix_$name]]
+}
+
 # ---- setup
 if {[llength $argv] != 1 || [lindex $argv 0] ni {model calsweep}} {
     fail "usage: tclsh model/model_bench.tcl model|calsweep"
@@ -124,9 +129,6 @@ write_file .spiceinit $init
 
 # ---- block runs: DC weights, OTA, comparator
 set log [ngspice weights model/weights.sp]
-proc pair {log name} {
-    return [list [read_figure $log e_$name] [read_figure $log ix_$name]]
-}
 if {[catch {null_slope {*}[pair $log low] {*}[pair $log high]} slope]} {
     fail $slope
 }
