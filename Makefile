@@ -129,8 +129,28 @@ model calsweep:
 	@echo "make $@: the real-number model (model/arostat_model.sv) is not built yet; see signoff/pending" >&2; exit 2
 flow:
 	@echo "make $@: the controller's OpenROAD flow (flow/) is not built yet; see signoff/pending" >&2; exit 2
+# The datasheet (doc/datasheet.md and its plots in doc/) from signoff's last
+# whole run, RUN, and the model's sweep, SWEEP. Where the default RUN has no
+# report.json, the whole run is made first (about 25 minutes); where the
+# default SWEEP is missing, make calsweep is tried, and a sweep that is still
+# missing is printed as not run. Another RUN may be a `signoff sim` folder,
+# whose missing parts are printed as not run. Garbled input fails.
+RUN   ?= build/signoff/arostat
+SWEEP ?= build/calsweep
+.PHONY: datasheet_test
 datasheet:
-	@echo "make $@: the datasheet is not built yet; see signoff/pending" >&2; exit 2
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@if [ ! -f $(RUN)/report.json ] && [ "$(RUN)" = build/signoff/arostat ]; then \
+	  echo "make $@: $(RUN)/report.json is missing: signoff run $(CONFIG) -j $(JOBS)"; \
+	  $(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
+	  if [ $$status -gt 1 ] || [ ! -f $(RUN)/report.json ]; then echo "make $@: signoff run failed (exit $$status)" >&2; exit 1; fi; \
+	fi
+	@if [ ! -d $(SWEEP)/spec/model ] && [ "$(SWEEP)" = build/calsweep ]; then \
+	  $(MAKE) calsweep || echo "make $@: make calsweep failed; the datasheet prints the model's sweep as not run" >&2; \
+	fi
+	tclsh doc/datasheet.tcl --run $(RUN) --sweep $(SWEEP) --out doc
+datasheet_test:
+	tclsh tests/datasheet_test.tcl
 
 clean:
 	rm -rf build spec

@@ -15,6 +15,13 @@ ac dec 20 1 10meg
 let crossing_gain = -v(top)/v(sense)
 let crossing_at = 1
 set crossing_names = ( gm_db ugf_khz pm_deg )
+
+* loop gain for the datasheet's plot, in the run's folder
+let loop_gain_db = db(crossing_gain)
+let loop_phase_deg = 180/PI*cph(crossing_gain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_gain_db loop_phase_deg
 .endc
 .include meas/crossing.inc
 .end

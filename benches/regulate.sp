@@ -53,4 +53,28 @@ let code_at = 6.99m
 .include meas/delay.inc
 .include meas/supply.inc
 .include meas/code.inc
+.control
+* waveforms for the datasheet's plots, interpolated onto 1 us steps (about
+* 0.8 MB), in the run's folder
+set wave_plot = $curplot
+let wave_half = v(vddd)/2
+let wave_code = (v(d0) gt wave_half) + 2*(v(d1) gt wave_half) + 4*(v(d2) gt wave_half)
+let wave_code = wave_code + 8*(v(d3) gt wave_half) + 16*(v(d4) gt wave_half)
+let wave_code = wave_code + 32*(v(d5) gt wave_half) + 64*(v(d6) gt wave_half)
+let wave_code = wave_code + 128*(v(d7) gt wave_half)
+setplot new
+compose wave_time start=0 stop=7m step=1u
+settype time wave_time
+setscale wave_time
+let sensor = interpolate({$wave_plot}.v(top))
+let ota_out = interpolate({$wave_plot}.v(xdut.out))
+let code = interpolate({$wave_plot}.wave_code)
+let done = interpolate({$wave_plot}.v(done))
+let en = interpolate({$wave_plot}.v(en))
+let rsens = interpolate({$wave_plot}.v(rctl))
+set wr_singlescale
+set wr_vecnames
+wrdata regulate_wave.txt sensor ota_out code done en rsens
+setplot {$wave_plot}
+.endc
 .end

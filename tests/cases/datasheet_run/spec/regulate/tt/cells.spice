@@ -1,0 +1,4 @@
+* netlists
+* core, extracted by the project
+.subckt core a b
+.ends core
