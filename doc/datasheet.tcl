@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes doc/datasheet.md and its plots from a signoff run of
-# signoff/arostat.toml and the model's calibration sweep (make datasheet).
-# A part that the run or the sweep does not hold is printed as not run; a file
-# that is there but cannot be read is an error, and nothing is written.
 
 proc fail {message} {
     return -code error "datasheet: $message"
@@ -368,6 +364,15 @@ proc statuses_match {entries specs path} {
     return $result
 }
 
+# signoff's words on each row of the spec check: {ROW text}
+proc report_items {text} {
+    set items [dict create]
+    foreach {- name text} [regexp -all -inline {"name":\s*"([^"]+)",\s*"status":\s*"\w+",\s*"text":\s*"((?:[^"\\]|\\.)*)"} $text] {
+        dict set items $name [subst -nocommands -novariables $text]
+    }
+    return $items
+}
+
 # pending rows: {ROW reason}, for keys NAME:spec:ROW
 proc pending_read {path} {
     set rows [dict create]
@@ -589,7 +594,9 @@ proc data_write {path header blocks} {
     close $channel
 }
 
-# main
+# main: a part that the run or the sweep does not hold is printed as not run,
+# but a file that is there and cannot be read, or a run folder without its log,
+# is an error, and then nothing reaches the output folder
 
 proc usage {} {
     fail "usage: tclsh doc/datasheet.tcl \[--run DIR\] \[--sweep DIR\] \[--out DIR\] \[--work DIR\] \[--config FILE\] \[--pending FILE\]"
@@ -628,11 +635,13 @@ proc main {argv} {
     set statuses [statuses_match [table_read $run/spec/table.md] $specs $run/spec/table.md]
     set pending [pending_read [dict get $settings --pending]]
     set commit [string trim [exec git rev-parse --short HEAD]]
+    set ::report_items [dict create]
     if {[file exists $run/report.json]} {
         set report [read_file $run/report.json report]
         if {![regexp {"verdict":\s*"(\w+)"} $report - verdict]} {
             fail "$run/report.json: no verdict"
         }
+        set ::report_items [report_items $report]
         if {[regexp {"commit":\s*"([0-9a-f]+)"} $report - recorded]} {
             set commit [string range $recorded 0 6]
         }
@@ -803,11 +812,13 @@ proc ohms_text {value} {
 proc electrical_text {name specs values statuses pending run run_name} {
     upvar $name lines
     set notes {}
+    set faults {}
     lappend lines "## Electrical characteristics" "" \
         "The figures come from $run_name." \
         "Min and max are taken over every corner and mismatch seed that the row names, typ is the typical corner (tt, 3.3 V, 27 C) without mismatch." \
         "Transistor benches simulate the core (the OTA with its trim DAC) from its extracted layout and every other block from its schematic." \
         "Sensor-voltage noise is an estimate from .noise, since the devices are silent in a transient." \
+        "The status is signoff's own, which says \"on the schematic\" for every run that holds a block simulated from its schematic." \
         "" \
         "| row | parameter | conditions | min | typ | max | limit | unit | status | made by | source |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"
@@ -850,6 +861,9 @@ proc electrical_text {name specs values statuses pending run run_name} {
         }
         if {![dict size $groups]} {
             lappend lines "| $row | $about | | - | - | - | $limit | $unit | $status | $bench | $source |"
+            if {[dict exists $::report_items $row]} {
+                lappend faults "$row: [dict get $::report_items $row]"
+            }
             continue
         }
         dict for {at places} $groups {
@@ -862,6 +876,13 @@ proc electrical_text {name specs values statuses pending run run_name} {
         }
     }
     lappend lines ""
+    if {[llength $faults]} {
+        lappend lines "Rows that the run did not measure, with signoff's reason:" ""
+        foreach fault $faults {
+            lappend lines "- [string map {| \\|} $fault]"
+        }
+        lappend lines ""
+    }
     if {[llength $notes]} {
         lappend lines "Rows pending in signoff/pending, with the reasons given there:" ""
         foreach note $notes {

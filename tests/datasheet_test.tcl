@@ -1,8 +1,3 @@
-# run from anywhere: tclsh tests/datasheet_test.tcl
-# The readers of doc/datasheet.tcl on known inputs, then the generator on the
-# run and sweep under tests/cases/datasheet_*: whole, with parts missing (which
-# must print "not run"), and with each garbled or missing file (which must fail
-# and write nothing).
 cd [file dirname [file dirname [file normalize [info script]]]]
 source doc/datasheet.tcl
 set cases tests/cases
@@ -33,6 +28,14 @@ proc fails {name script pattern} {
     } else {
         check $name 0 "(did not fail)"
     }
+}
+
+proc text_of {path} {
+    if {![file exists $path]} {return ""}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # min, typ and max, the values in both orders
@@ -88,7 +91,7 @@ foreach bad [lsort [glob $cases/datasheet_bad_sweep_*.txt]] {
 # table.md against the configuration
 set config [config_read $cases/datasheet_config.toml [pwd]]
 set specs [config_entries $config spec]
-check config_rows [expr {[llength $specs] == 4 && [llength [config_entries $config corner]] == 2}]
+check config_rows [expr {[llength $specs] == 5 && [llength [config_entries $config corner]] == 2}]
 check config_array [expr {[dict get [lindex $specs 2] corners] eq {tt ss_hot}}] [lindex $specs 2]
 check config_table [expr {[dict get [dict get [lindex $specs 1] at] rsens] eq {1e3 1e5}}] [lindex $specs 1]
 set statuses [statuses_match [table_read $cases/datasheet_run/spec/table.md] $specs table]
@@ -97,11 +100,17 @@ fails table_missing {table_read $cases/datasheet_nothing.md} "*missing*"
 fails datasheet_bad_table_cells {table_read $cases/datasheet_bad_table_cells.md} "*eight cells*"
 fails datasheet_bad_table_row {statuses_match [table_read $cases/datasheet_bad_table_row.md] $specs table} "*no \\\[\\\[spec\\\]\\\]*"
 
+# signoff's report
+set items [report_items [text_of $cases/datasheet_report.json]]
+check report_items [expr {[dict get $items quiescent] eq "1 of 1 runs gave no value: at tt, no line 'iq_ua = number' was printed"}] $items
+
 # waveforms and the controller's timing
 fails datasheet_bad_loop_gain {wave_read $cases/datasheet_bad_loop_gain.txt {frequency loop_gain_db loop_phase_deg}} "*columns*"
 check rtl_timing [expr {[rtl_timing rtl/arostat_ctrl.sv] eq {8 2}}] [rtl_timing rtl/arostat_ctrl.sv]
 
-# the generator on a copy of the run and sweep
+# the generator on a copy of the run and sweep under tests/cases; a part
+# missing must print "not run", a garbled or missing file must fail and write
+# nothing
 proc generate {name change} {
     global cases out_dir
     set base $out_dir/$name
@@ -112,14 +121,6 @@ proc generate {name change} {
     set status [catch {exec tclsh doc/datasheet.tcl --run $base/run --sweep $base/sweep --out $base/out \
         --work $base/work --config $cases/datasheet_config.toml --pending $cases/datasheet_pending 2>@1} message]
     return [list $status $message $base]
-}
-
-proc text_of {path} {
-    if {![file exists $path]} {return ""}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 lassign [generate whole {}] status message base
@@ -133,6 +134,13 @@ check whole_pending [string match "*| model_agreement | * | not run, pending | m
 check whole_drift [string match "*### Held code against temperature*Not run:*" $sheet]
 check whole_sweep [string match "*Worst inside the span: 88.4 uV at tt. Not run: ss_hot, ss_cold.*" $sheet]
 check whole_cal [string match "*| tt | 805 | 127 |*" $sheet]
+check whole_not_measured [string match "*| quiescent | * | not measured | regulate | extracted core |*" $sheet]
+check whole_sim [string match "*signoff sim runs of commit * (a partial run: it has no report.json)*" $sheet]
+
+lassign [generate report {file copy $cases/datasheet_report.json $base/run/report.json}] status message base
+set sheet [text_of $base/out/datasheet.md]
+check report_verdict [expr {$status == 0 && [string match "*verdict SIGNOFF OPEN*" $sheet]
+    && [string match "*- quiescent: 1 of 1 runs gave no value: at tt*" $sheet]}] $message
 foreach plot {settled_error loop_gain calibration offset_trim load_step model_sweep} {
     set png $base/out/$plot.png
     set size [expr {[file exists $png] ? [file size $png] : 0}]
@@ -174,6 +182,7 @@ foreach bad [lsort [glob $cases/datasheet_bad_*]] {
     switch -glob -- $name {
         *_values_* {set target run/spec/values.csv}
         *_table_* {set target run/spec/table.md}
+        *_report {set target run/report.json}
         *_run {set target run/spec/regulate/tt/run.log}
         *_sweep_* {set target sweep/spec/model/tt/sweep.txt}
         *_loop_gain {set target run/spec/loop/tt_rsens_1000.0/loop_gain.txt}

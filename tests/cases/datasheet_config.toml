@@ -53,3 +53,12 @@ figure = "model.agree_mv"
 max = 0.1
 unit = "mV"
 about = "model against transistors"
+
+[[spec]]
+name = "quiescent"
+figure = "regulate.iq_ua"
+max = 60
+unit = "uA"
+corners = ["tt"]
+reason = "the typical corner alone"
+about = "supply current less the sensor's"
