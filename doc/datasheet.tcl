@@ -685,7 +685,7 @@ proc design_text {name} {
     lappend lines \
         "Arostat holds 1.000 V across a metal-oxide gas sensor of 1 kOhm to 10 MOhm, whose current (1 mA down to 100 nA) carries the reading." \
         "An OTA compares the sensor's top node, returned on its own sense line, with the reference and drives an NMOS source follower into the sensor." \
-        "The sensor voltage stays within 0.5 mV of the reference once the OTA's own offset has been trimmed, which the IP does at every power-up." \
+        "The OTA's own offset is trimmed at every power-up, and the main figure is the sensor-voltage error after that calibration, 0.5 mV at most." \
         "" \
         "The OTA is a two-stage Miller amplifier with a PMOS input pair in weak inversion, whose tail comes from a constant-gm bias, so the correction found at one temperature still holds at another." \
         "The loop crosses over at a few kilohertz, well below the follower's pole at 100 nA and 10 pF of lead, and the follower carries a current limit near 2.5 mA for a shorted sensor." \
@@ -771,7 +771,7 @@ proc conditions_text {name corners} {
         "| bias current ibias | | 1 | | uA |" \
         "| clock clk | | 100 | | kHz |" \
         "" \
-        "Every figure below is simulated at these corners of the kit's models (signoff/arostat.limits.toml):" "" \
+        "The transistor figures below are simulated at these corners of the kit's models, as the locked limits name them:" "" \
         "| corner | MOS | vdd (V) | temperature (C) | resistors, capacitors | vddd (V) |" \
         "|---|---|---|---|---|---|"
     if {![llength $corners]} {
@@ -1177,7 +1177,7 @@ proc plot_offset_trim {run sweep corners} {
     }
     data_write $work/offset_trim.dat "sample before_mv after_uv, a block per corner" [dict values $groups]
     gnuplot_run doc/plots/offset_trim.gp [dict create data $work/offset_trim.dat out $png titles [join [dict keys $groups]] source $run] $png $work
-    return [plot_done $png $title "Input offset at code 128 (signed, left axis, mV) and left after calibration (magnitude, right axis, uV, limit 150 uV) for each mismatch seed at [join [dict keys $groups] { and }] (bench offset at 100 kOhm; [dict get $::context run_short]; [source_words $run offset])."]
+    return [plot_done $png $title "Input offset at code 128 (signed, top, mV) and left after calibration (magnitude, bottom, uV, limit 150 uV) for each mismatch seed at [join [dict keys $groups] { and }] (bench offset at 100 kOhm; [dict get $::context run_short]; [source_words $run offset])."]
 }
 
 proc plot_drift {run sweep corners} {
