@@ -725,7 +725,7 @@ proc design_text {name} {
         "| vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters' inputs and the comparator's output |" \
         "| vref | input | 1.000 V | reference, the sensor voltage to be held |" \
         "| vthr | input | about 1.74 V | comparator threshold, the follower's gate level at 100 kOhm |" \
-        "| ibias | input | 1 uA | bias current, sunk from a source at vdd |" \
+        "| ibias | input | 1 uA | bias current into the pin, from a source at vdd |" \
         "| force | output | 1.000 V | follower source, to the sensor's top through the lead |" \
         "| sense | input | 1.000 V | Kelvin line from the sensor's top node to the OTA's inverting input |" \
         "| fol_on | input | vddd | enables the follower (0: gate held low) |" \

@@ -13,7 +13,7 @@ set format x "%.0s%c"
 set xlabel "sensor resistance (Ohm)"
 set ylabel "settled |Vsens - Vref| (mV)"
 set grid
-set key top left
+set key right center
 set arrow from graph 0, first 0.5 to graph 1, first 0.5 nohead dashtype 2 linecolor "red"
 set label "limit 0.5 mV" at graph 0.75, first 0.5 offset 0, 0.7 textcolor "red"
 plot for [i=1:n] data index i-1 using 1:2 with linespoints pointtype 7 pointsize 0.7 title word(titles, i), \
