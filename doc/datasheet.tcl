@@ -1258,7 +1258,6 @@ proc beyond_text {name} {
         "- Power-up is shown in either supply order and on a slow vdd ramp with en held high (rows powerup_*). With vddd absent, the level shifters are pulled to their safe levels (rows levelshift_safe_*)." \
         "- A vdd-good detector with hysteresis (vdd_ok) holds the controller in its safe state until vdd can carry a calibration (rows vddgood_*), and a vddd-present detector forces the safe levels on the 3.3 V side (rows vdddet_*)." \
         "- The code can be set from outside with ovr and ovr_code, which skip the search." \
-        "- The loop is also shown at 100 MOhm at 27 C (stretch rows phase_margin_100meg and error_100meg)." \
         "- The held code is checked against temperature and supply: the code found at one end of -40 to 85 C is held at the other, and the code found at 3.3 V at 3.0 and 3.6 V (rows drift_*)." \
         ""
 }
