@@ -103,7 +103,7 @@ The transistor figures below are simulated at these corners of the kit's models,
 
 ## Electrical characteristics
 
-The figures come from signoff sim runs of commit 9810cf5 in build/sim_ds (a partial run: it has no report.json).
+The figures come from signoff sim runs of commit dae2072 in build/sim_ds (a partial run: it has no report.json).
 Min and max are taken over every corner and mismatch seed that the row names, typ is the typical corner (tt, 3.3 V, 27 C) without mismatch.
 Transistor benches simulate the core (the OTA with its trim DAC) from its extracted layout and every other block from its schematic.
 Sensor-voltage noise is an estimate from .noise, since the devices are silent in a transient.
@@ -225,7 +225,7 @@ Clocks below are of the 100 kHz clock, counted from that edge.
 Done rises 78 clocks after the start (780 us at 100 kHz), against the limit of 100 clocks (1 ms).
 With ovr high the search is skipped, ovr_code is held with th on its run side, and done rises after 4 clocks.
 
-Enable to done in the whole regulator with its controller (bench regulate, signoff sim in build/sim_ds, commit 9810cf5; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the 78):
+Enable to done in the whole regulator with its controller (bench regulate, signoff sim in build/sim_ds, commit dae2072; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the 78):
 
 | run | cal_us (us) | code |
 |---|---|---|
@@ -242,37 +242,37 @@ Enable to done in the whole regulator with its controller (bench regulate, signo
 
 ![Settled error against sensor resistance](settled_error.png)
 
-Settled |Vsens - Vref| after calibration at each sensor step, one curve per corner (bench regulate; 100 MOhm from bench regulate_100meg at tt; signoff sim in build/sim_ds, commit 9810cf5; transistors, the core extracted and the other blocks schematic). Not run: ss_cold, ff_hot.
+Settled |Vsens - Vref| after calibration at each sensor step, one curve per corner (bench regulate; 100 MOhm from bench regulate_100meg at tt; signoff sim in build/sim_ds, commit dae2072; transistors, the core extracted and the other blocks schematic). Not run: ss_cold, ff_hot.
 
 ### Loop gain and phase at tt
 
 ![Loop gain and phase at tt](loop_gain.png)
 
-Loop gain T = -v(top)/v(sense), broken at the sense pin with the code held at 128, at tt (bench loop; signoff sim in build/sim_ds, commit 9810cf5; transistors, the core extracted and the other blocks schematic). The phase margin is 180 degrees plus the phase where the gain crosses 0 dB.
+Loop gain T = -v(top)/v(sense), broken at the sense pin with the code held at 128, at tt (bench loop; signoff sim in build/sim_ds, commit dae2072; transistors, the core extracted and the other blocks schematic). The phase margin is 180 degrees plus the phase where the gain crosses 0 dB.
 
 ### Calibration at tt
 
 ![Calibration at tt](calibration.png)
 
-Power-up calibration in the whole regulator with its controller at tt, 1 kOhm: en rises at 200 us, the OTA output (clamped near vthr) answers each trial code, the code settles bit by bit, and done rises when the loop closes (bench regulate, waveform interpolated onto 1 us steps; signoff sim in build/sim_ds, commit 9810cf5; transistors, the core extracted and the other blocks schematic).
+Power-up calibration in the whole regulator with its controller at tt, 1 kOhm: en rises at 200 us, the OTA output (clamped near vthr) answers each trial code, the code settles bit by bit, and done rises when the loop closes (bench regulate, waveform interpolated onto 1 us steps; signoff sim in build/sim_ds, commit dae2072; transistors, the core extracted and the other blocks schematic).
 
 ### Offset before and after trim
 
 ![Offset before and after trim](offset_trim.png)
 
-Input offset at code 128 (signed, top, mV) and left after calibration (magnitude, bottom, uV, limit 150 uV) for each mismatch seed at ss_hot and tt (bench offset at 100 kOhm; signoff sim in build/sim_ds, commit 9810cf5; transistors, the core extracted and the other blocks schematic).
+Input offset at code 128 (signed, top, mV) and left after calibration (magnitude, bottom, uV, limit 150 uV) for each mismatch seed at ss_hot and tt (bench offset at 100 kOhm; signoff sim in build/sim_ds, commit dae2072; transistors, the core extracted and the other blocks schematic).
 
 ### Sensor step response at tt
 
 ![Sensor step response at tt](load_step.png)
 
-Vsens - 1 V when the sensor steps from 100 kOhm to 1 MOhm, 4.5 ms into the run at tt: the current falls from 10 uA to 1 uA and the loop returns the sensor voltage to its settled error (bench regulate, waveform interpolated onto 1 us steps; signoff sim in build/sim_ds, commit 9810cf5; transistors, the core extracted and the other blocks schematic).
+Vsens - 1 V when the sensor steps from 100 kOhm to 1 MOhm, 4.5 ms into the run at tt: the current falls from 10 uA to 1 uA and the loop returns the sensor voltage to its settled error (bench regulate, waveform interpolated onto 1 us steps; signoff sim in build/sim_ds, commit dae2072; transistors, the core extracted and the other blocks schematic).
 
 ### Held code against temperature
 
 ![Held code against temperature](drift.png)
 
-Change of the sensor voltage (magnitude) when the code found at 27 C is held at -40 C and at 85 C, one line per mismatch seed, against the drift budget of 0.25 mV (bench drift at tt, 100 kOhm; signoff sim in build/sim_ds, commit 9810cf5; transistors, the core extracted and the other blocks schematic).
+Change of the sensor voltage (magnitude) when the code found at 27 C is held at -40 C and at 85 C, one line per mismatch seed, against the drift budget of 0.25 mV (bench drift at tt, 100 kOhm; signoff sim in build/sim_ds, commit dae2072; transistors, the core extracted and the other blocks schematic).
 
 ### Model calibration sweep
 
@@ -292,6 +292,5 @@ The IP has functions that the specification does not ask for. The rows that show
 - Power-up is shown in either supply order and on a slow vdd ramp with en held high (rows powerup_*). With vddd absent, the level shifters are pulled to their safe levels (rows levelshift_safe_*).
 - A vdd-good detector with hysteresis (vdd_ok) holds the controller in its safe state until vdd can carry a calibration (rows vddgood_*), and a vddd-present detector forces the safe levels on the 3.3 V side (rows vdddet_*).
 - The code can be set from outside with ovr and ovr_code, which skip the search.
-- The loop is also shown at 100 MOhm at 27 C (stretch rows phase_margin_100meg and error_100meg).
 - The held code is checked against temperature and supply: the code found at one end of -40 to 85 C is held at the other, and the code found at 3.3 V at 3.0 and 3.6 V (rows drift_*).
 
