@@ -103,7 +103,7 @@ cal: cosim
 # tests and the rules on the core, the core's extraction, the measurements'
 # test decks, then the two sign-off runs side by side, the drawn core's on one
 # core (.ci/run prints signoff/pending after them).
-test: cosim ctrl_smoke rules_test model_test logic_test flow_test rules pex
+test: cosim ctrl_smoke rules_test model_test logic_test flow_test datasheet_test rules pex
 	$(MAKE) -j 2 meas_test
 	@echo "signoff run $(CORE_CONFIG) -j 1 (beside the next run; its report follows it)"
 	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/arostat_core.log 2>&1 & core=$$!; \
@@ -159,8 +159,29 @@ model_test:
 # slack at each stdcell corner (the command bench flow).
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow
+
+# The datasheet (doc/datasheet.md and its plots in doc/) from signoff's last
+# whole run, RUN, and the model's sweep, SWEEP (make calsweep). Where the
+# default RUN has no report.json, the whole run is made first (about 25
+# minutes); where the default SWEEP is missing, make calsweep runs first.
+# Another RUN may be a `signoff sim` folder, whose missing parts are printed as
+# not run. Garbled input fails.
+RUN   ?= build/signoff/arostat
+SWEEP ?= build/calsweep
+.PHONY: datasheet_test
 datasheet:
-	@echo "make $@: the datasheet is not built yet; see signoff/pending" >&2; exit 2
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@if [ ! -f $(RUN)/report.json ] && [ "$(RUN)" = build/signoff/arostat ]; then \
+	  echo "make $@: $(RUN)/report.json is missing: signoff run $(CONFIG) -j $(JOBS)"; \
+	  $(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
+	  if [ $$status -gt 1 ] || [ ! -f $(RUN)/report.json ]; then echo "make $@: signoff run failed (exit $$status)" >&2; exit 1; fi; \
+	fi
+	@if [ ! -d $(SWEEP)/spec/calsweep ] && [ "$(SWEEP)" = build/calsweep ]; then \
+	  $(MAKE) calsweep || { echo "make $@: make calsweep failed" >&2; exit 1; }; \
+	fi
+	tclsh doc/datasheet.tcl --run $(RUN) --sweep $(SWEEP) --out doc
+datasheet_test:
+	tclsh tests/datasheet_test.tcl
 
 clean:
 	rm -rf build spec
