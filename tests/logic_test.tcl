@@ -1,39 +1,10 @@
 # tests of rtl/tb/read.tcl, from the project root: tclsh tests/logic_test.tcl
 cd [file dirname [file dirname [file normalize [info script]]]]
 source rtl/tb/read.tcl
+source tests/check.tcl
 
 set passed 0
 set failed 0
-
-proc case_text {name} {
-    set channel [open tests/cases/$name]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc check {name got want} {
-    if {$got eq $want} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: got '$got', want '$want'"
-    }
-}
-
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr ::passed
-            return
-        }
-        incr ::failed
-        puts "FAIL $name: wrong error '$message'"
-        return
-    }
-    incr ::failed
-    puts "FAIL $name: no error"
-}
 
 # sim_count: padded and unpadded lines, a figure that must not read as a
 # prefix or half of itself

@@ -20,18 +20,11 @@ set sources {}
 foreach source {rtl/arostat_ctrl.sv model/arostat_model.sv rtl/tb/logic_tb.sv} {
     lappend sources [file join $root $source]
 }
-if {[catch {exec iverilog -g2012 -o logic.vvp -s logic_tb {*}$sources 2> iverilog.log} message]} {
-    fail "iverilog failed ($message), see $dir/iverilog.log"
+if {[catch {icarus logic_tb $sources} text]} {
+    fail $text
 }
-if {[catch {exec vvp -n logic.vvp > logic.log 2>@1} message]} {
-    fail "vvp failed ($message), see $dir/logic.log"
-}
-
-set channel [open logic.log r]
-set text [read $channel]
-close $channel
 if {[catch {logic_failures $text} failures]} {
-    fail "$failures (see $dir/logic.log)"
+    fail "$failures (see $dir/logic_tb.log)"
 }
 
 # the failed checks, for the log

@@ -76,3 +76,18 @@ proc reset_unknowns {text} {
     }
     return $unknown
 }
+
+# compiles the sources with Icarus and runs top in the present folder; returns
+# what the run printed, or an error when the compile or the run fails
+proc icarus {top sources} {
+    if {[catch {exec iverilog -g2012 -o $top.vvp -s $top {*}$sources 2> $top.iverilog.log} message]} {
+        error "iverilog failed ($message), see [file join [pwd] $top.iverilog.log]"
+    }
+    if {[catch {exec vvp -n $top.vvp > $top.log 2>@1} message]} {
+        error "vvp failed ($message), see [file join [pwd] $top.log]"
+    }
+    set channel [open $top.log r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

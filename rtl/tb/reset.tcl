@@ -20,18 +20,11 @@ set sources {}
 foreach source {rtl/arostat_ctrl.sv rtl/tb/reset_tb.sv} {
     lappend sources [file join $root $source]
 }
-if {[catch {exec iverilog -g2012 -o reset.vvp -s reset_tb {*}$sources 2> iverilog.log} message]} {
-    fail "iverilog failed ($message), see $dir/iverilog.log"
+if {[catch {icarus reset_tb $sources} text]} {
+    fail $text
 }
-if {[catch {exec vvp -n reset.vvp > reset.log 2>@1} message]} {
-    fail "vvp failed ($message), see $dir/reset.log"
-}
-
-set channel [open reset.log r]
-set text [read $channel]
-close $channel
 if {[catch {reset_unknowns $text} unknown]} {
-    fail "$unknown (see $dir/reset.log)"
+    fail "$unknown (see $dir/reset_tb.log)"
 }
 
 foreach line [split $text \n] {
