@@ -1,12 +1,5 @@
-# model and calsweep: command benches of signoff/arostat.toml.
-#
-#   tclsh model/model_bench.tcl model      block runs, one transistor calibration,
-#                                          the model held at its code, the sweep
-#   tclsh model/model_bench.tcl calsweep   block runs and the sweep alone
-#
-# Every deck runs here, at signoff's corner ($SIGNOFF_HEADER) on signoff's
-# netlists of the listed cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR. The
-# figures go to stdout as "name = number"; any failure exits non-zero.
+# the command benches model and calsweep (tclsh model/model_bench.tcl MODE);
+# the decks run at signoff's corner on its netlists, in $SIGNOFF_DIR
 
 set root [file normalize [pwd]]
 source [file join $root model measure.tcl]

@@ -1,11 +1,5 @@
-// model_run: the controller (rtl/arostat_ctrl.sv) driving the real-number
-// model, for the model and calsweep benches. The model's parameters come as
-// plusargs (volts and seconds): +vos +w0..+w7 +w_half +gain +tau1 +v_cmp +v_gate.
-//
-// Runs, each from the safe state with en dropped and raised again:
-//   search at the measured offset     model_code, model_cal_err_uv, model_clocks
-//   held at +code (ovr, when given)   model_err_uv
-//   +sweep=N offsets from +seed       one line each into +sweep_file
+// the controller (rtl/arostat_ctrl.sv) driving the real-number model; the
+// model's parameters come as plusargs, in volts and seconds
 `timescale 1ns / 1ps
 
 module model_run;
