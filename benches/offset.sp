@@ -8,9 +8,10 @@
 .include cells.inc
 .include ctrl.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74
-* clock: the override's run state by about 290 us, 40 cycles to 405 us; then
-* from 45 us before en falls to 200 us after the calibration's done (2.705 ms)
-.param clk_n1=40 clk_t2=1.755m clk_n2=115
+* clock: the override's run state by about 290 us, 26 cycles from 145 us to
+* 405 us; then from 45 us before en falls to 200 us after the calibration's
+* done (2.705 ms)
+.param clk_n1=26 clk_t2=1.755m clk_n2=115
 .include cal.inc
 Ven   ens 0 pwl(0 0 200u 0 200.005u {vddd} 1.8m {vddd} 1.800005m 0 1.9m 0 1.900005m {vddd})
 Ren   ens en 50

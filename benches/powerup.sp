@@ -42,8 +42,10 @@ Rthr  vthrs vthr 10k
 Bibias vdds ibias i = 1u*min(1, max(0, v(vdds, ibias)/0.3))
 Ribias vdds ibias 1g
 
-* logic side: 100 kHz clock with 5 ns edges, en and rst_n, all at vddd's level
-Vclk1 clk1 0 pulse(0 1 5u 5n 5n {5u-5n} 10u)
+* logic side: 100 kHz clock with 5 ns edges, en and rst_n, all at vddd's
+* level. The clock starts 5 us before the power-on reset's release: edges in
+* reset change nothing, and each costs run time.
+Vclk1 clk1 0 pulse(0 1 {tddd + 145u} 5n 5n {5u-5n} 10u)
 Bclk  clks 0 v = v(clk1)*max(v(vddds), 0)
 Rclk  clks clk 50
 Ben   ens 0 v = max(v(vddds), 0)

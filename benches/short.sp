@@ -17,8 +17,8 @@
 .include cells.inc
 .include ctrl.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74 rsens=1k
-* clock: en at 200 us, done 805 us later; 120 cycles reach 1.205 ms
-.param clk_n1=120 clk_t2=1 clk_n2=1
+* clock: en at 200 us, done 805 us later; 106 cycles from 145 us reach 1.205 ms
+.param clk_n1=106 clk_t2=1 clk_n2=1
 * 1 pA/V from every node (rshunt 1e12: under 0.5 pA at the DAC's nodes
 * against its 120 pA unit, 60 nA in the OTA's branches):
 * without it the extracted core's transient stopped with 'timestep too

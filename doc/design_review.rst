@@ -25,7 +25,7 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
      - Row ota_tau1 at every corner; offset over 10 seeds at tt and ss_cold;
        regulate over 10 seeds; the real-number model, which settles the
        Miller node with tau1 for W clocks before each strobe (rows
-       model_agreement, calsweep_over_limit and calsweep_worst at tt,
+       model_agreement, model_sweep_over_limit and model_sweep_worst at tt,
        ss_hot and ss_cold; the logic bench around the model).
    * - R2
      - The search truncated, and the step grew with temperature, so the
@@ -37,9 +37,9 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
        ss_cold (extracted core). The model runs the same rounding search
        through the RTL over 2,000 offsets at tt, ss_hot and ss_cold.
      - Row trim_lsb at every corner; residual_offset over 10 seeds at tt and
-       ss_cold; meas_search and meas_span test decks; rows calsweep_over_limit
-       and calsweep_worst (the model's sweep); the logic bench's rounding
-       cases.
+       ss_cold; meas_search and meas_span test decks; rows
+       model_sweep_over_limit and model_sweep_worst (the model's sweep); the
+       logic bench's rounding cases.
    * - R3
      - The OTA's gain budget at ss_hot equalled its limit.
      - Moderate

@@ -6,8 +6,8 @@
 .include ../benches/cells.inc
 .include ../benches/ctrl.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74
-* clock: en at 200 us, done about 805 us later; 120 cycles reach 1.205 ms
-.param clk_n1=120 clk_t2=1 clk_n2=1
+* clock: en at 200 us, done about 805 us later; 106 cycles from 145 us reach 1.205 ms
+.param clk_n1=106 clk_t2=1 clk_n2=1
 .include ../benches/cal.inc
 Ven   ens 0 pwl(0 0 200u 0 200.005u {vddd})
 Ren   ens en 50

@@ -118,7 +118,9 @@ controller in d_cosim (model/cal.sp, 100 kOhm), holds the model at the code
 the transistors chose and prints agree_mv, the difference of the two held
 errors. Both `model` and `calsweep` run 2,000 offsets (seed 1) spread over the
 span and a fifth of it beyond each end through the RTL, and print
-sweep_worst_uv and sweep_over_limit for the offsets inside the span.
+sweep_worst_uv and sweep_over_limit for the offsets inside the span. The
+model bench holds the sweep's rows at tt, ss_hot and ss_cold; `calsweep`, the
+sweep alone, holds one row at tt, which the planted trim fault must fail.
 
 The controller's own bench (rtl/tb/logic_tb.sv) drives the RTL around the
 model through offsets across and beyond the span with ideal and unequal
