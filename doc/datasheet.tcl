@@ -520,7 +520,7 @@ proc run_folders {run bench} {
 # where a bench's figures come from
 proc bench_source {run bench} {
     switch -- $bench {
-        model {return "model"}
+        model - calsweep {return "model"}
         logic - reset {return "RTL"}
         flow {return "gate level"}
     }
@@ -1215,6 +1215,7 @@ proc plot_model_sweep {run sweep corners} {
     set titles {}
     set missing {}
     set worst {}
+    set over {}
     foreach corner {tt ss_hot ss_cold} {
         set folder $sweep/spec/calsweep/$corner
         if {![file isdirectory $folder]} {
@@ -1237,6 +1238,8 @@ proc plot_model_sweep {run sweep corners} {
         if {[file exists $folder/run.log] || [file exists $folder/command.log]} {
             set value [figure_get [run_figures $folder] sweep_worst_uv $folder]
             if {$value ne ""} {lappend worst "[number_text $value] uV at $corner"}
+            set value [figure_get [run_figures $folder] sweep_over_limit $folder]
+            if {$value ne ""} {lappend over "[number_text $value] at $corner"}
         }
     }
     if {![llength $blocks]} {
@@ -1246,6 +1249,7 @@ proc plot_model_sweep {run sweep corners} {
     gnuplot_run doc/plots/model_sweep.gp [dict create data $work/model_sweep.dat out $png titles [join $titles] source $sweep] $png $work
     set caption "Residual offset after the model's rounding search against the OTA's offset, at each corner, with the 150 uV limit (make calsweep in $sweep; model). Offsets outside the trim span are drawn apart."
     if {[llength $worst]} {append caption " Worst inside the span: [join $worst {, }]."}
+    if {[llength $over]} {append caption " Offsets inside the span left above 150 uV: [join $over {, }]."}
     if {[llength $missing]} {append caption " Not run: [join $missing {, }]."}
     return [plot_done $png $title $caption]
 }

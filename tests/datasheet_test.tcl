@@ -132,7 +132,7 @@ check whole_at [string match "*| phase_margin | loop phase margin | Rsens 1 kOhm
 check whole_seeds [string match "*| residual_offset | * | 20.1 | - | 160.8 | <= 150 | uV | missed on the schematic | offset at tt (2 seeds), ss_hot (1 seed) |*" $sheet]
 check whole_pending [string match "*| model_agreement | * | not run, pending | model |*" $sheet]
 check whole_drift [string match "*### Held code against temperature*Not run:*" $sheet]
-check whole_sweep [string match "*Worst inside the span: 88.4 uV at tt. Not run: ss_hot, ss_cold.*" $sheet]
+check whole_sweep [string match "*Worst inside the span: 88.4 uV at tt. Offsets inside the span left above 150 uV: 0 at tt. Not run: ss_hot, ss_cold.*" $sheet]
 check whole_cal [string match "*| tt | 805 | 127 |*" $sheet]
 check whole_not_measured [string match "*| quiescent | * | not measured | regulate | extracted core |*" $sheet]
 check whole_sim [string match "*signoff sim runs of commit * (a partial run: it has no report.json)*" $sheet]

@@ -138,12 +138,14 @@ Every row that simulates the core simulates its **extracted** layout (make
 pex); the other blocks (bias, tailgen, follower, comparator, shifters,
 transmission gates, detectors) are still schematics, and signoff's own table
 calls such a mixed run "schematic". The figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 67a5eff (`signoff run
+`.ci/run` on a clean clone of commit c76bdc3 (`signoff run
 signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
-signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1563 s on 8 cores).
-The whole table of a run is signoff's own build/signoff/arostat/spec/table.md,
-which `.ci/run` leaves; every row missed stands in signoff/pending with its
-reason. Only SIGNOFF PASS is signed off.
+signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1856 s on 8 cores, and
+1766 s for the same benches one run earlier). The whole table of a run is
+signoff's own build/signoff/arostat/spec/table.md, which `.ci/run` leaves, and
+doc/datasheet.md gives every row with its least, typical and greatest
+figure; every row missed stands in signoff/pending with its reason. Only
+SIGNOFF PASS is signed off.
 
 | figure | limit | result | run |
 |---|---|---|---|
@@ -172,6 +174,12 @@ reason. Only SIGNOFF PASS is signed off.
 | comparator offset, 10 seeds | at most 50 mV | 7 mV worst | comparator, tt, 10 seeds, schematic |
 | the core's DRC, LVS, area | zero errors, a match | pass, pass, 3.76e5 um2 | signoff/arostat_core.toml |
 | LU.b and wide-metal spacing, the project's own script | LU.b 20 um | worst N+ point 16.1 um from a tie; every wide-metal spacing met | make rules, core GDS |
+| model's held error at the transistors' code against the transistors' | at most 0.1 mV | 0.0091 to 0.0133 mV (both chose code 127 at every corner) | model, tt, ss_hot, ss_cold: model against extracted core |
+| model's sweep of 2,000 offsets: worst residual inside the span / offsets over 150 uV | 95 uV (project) / 0 | 78.0 to 91.0 uV / 0 | model and calsweep, tt, ss_hot, ss_cold: model, parameters from the extracted core |
+| controller's bench around the model: failed checks | 0 | 0 of 5853 | logic: RTL and model |
+| reset test: outputs unknown after reset | 0 | 0 | reset: RTL in Icarus |
+| flow: violations after routing / setup and hold slack, slow and fast | 0 / at least 0 ns | 0 / setup 7995.5 and 7997.7 ns, hold 0.376 and 0.103 ns | flow: gate level after ORFS, 5 % derate |
+| planted faults caught (circuit, circuit, layout, logic) | all | tgate_pmos_phase, trim_reference_half, core_la_lb_swapped, ctrl_bit_index_kept | faults of both configurations |
 
 The crossings of the specification's ranges (ss or ff MOS against bcs or wcs
 passives, ff at 3.0 V and 85 C, ff at 3.6 V and -40 C) are scratch runs
@@ -212,3 +220,19 @@ Debian packages it uses and fails when a tool is missing.
 `signoff run signoff/arostat.toml` judges every row of the locked
 specification. Its last line is the verdict, and only **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+
+## Beyond the specification
+
+- The follower carries a current limit near 2.5 mA, so a shorted sensor is
+  held at 2.0 to 4.2 mA once the limit has taken hold, and the loop returns to
+  1.000 V without overshoot when the short is released. The onset of a hard
+  short still passes more than the 5 mA row for about 0.2 us (pending).
+- Power-up works in either supply order and on a slow vdd ramp with en held
+  high: the level shifters fall to their safe levels while vddd is absent,
+  and a vdd-good detector with hysteresis keeps the controller safe until vdd
+  can carry a calibration.
+- The code found at power-up holds across temperature and supply: found at
+  one end of -40 to 85 C and held at the other, the sensor voltage moves 0.18
+  mV at most over 10 seeds.
+- The code can be set from outside (ovr, ovr_code), and the model's sweep
+  covers offsets beyond the trim span, where the code saturates at 0 or 255.
