@@ -225,7 +225,7 @@ signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
 - The follower carries a current limit near 2.5 mA, so a shorted sensor is
   held at 2.0 to 4.2 mA once the limit has taken hold, and the loop returns to
-  1.000 V without overshoot when the short is released. The onset of a hard
+  1.000 V when the short is released (peak 1.0001 V). The onset of a hard
   short still passes more than the 5 mA row for about 0.2 us (pending).
 - Power-up works in either supply order and on a slow vdd ramp with en held
   high: the level shifters fall to their safe levels while vddd is absent,

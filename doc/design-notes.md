@@ -530,6 +530,20 @@ are of signoff/arostat.toml with the core's extraction.
    Fix: 20 20 126 126 in a 146 um die (core 105.60 x 102.06 um, about 20 um
    to the die's edge), which the platform's power ring needs.
 
+46. **CI near 30 minutes with the model and the flow.** The first clean-clone
+   run with the model, calsweep, logic, reset and flow benches took 2205 s of
+   make test, with another engineer's simulations on the machine; the next
+   one, alone, 1766 s, with 12,400 s of simulation in the main run (offset
+   3,616 s over 20 runs, regulate 2,386 s, powerup 2,310 s, model 516 s). Two
+   changes took the rest that costs nothing: the clock bursts start 5 us
+   before the reset's release, since edges in reset change nothing, and the
+   sweep's rows at tt, ss_hot and ss_cold sit on the model bench, with the
+   sweep alone (calsweep) kept at tt for the planted trim fault, so that the
+   faults took 59 s against 110 s. The run after them took 1856 s on the same
+   machine, so the run-to-run spread is as large as the saving. Shorter spare
+   bursts after done were tried and saved 3 % of a regulate run (127.4 against
+   123.8 s at tt), and were left out.
+
 ## Matching as drawn
 
 Centroids are printed by `make core` from the script's placement; offsets are
