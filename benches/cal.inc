@@ -23,9 +23,10 @@ Ribias vdd ibias 1g
 * 100 kHz clock with 5 ns edges behind 50 Ohm, reset released at 150 us. The
 * clock comes in two bursts on one phase, clk_n1 cycles from 145 us (edges in
 * reset change nothing) and clk_n2 from clk_t2, which the including deck sets
-* to cover every clock the controller uses, with 20 to spare. Once done is high with en and vdd_ok
-* steady, the controller holds its outputs (run state), so the analog circuit
-* sees no change without the edges, and each edge costs about 0.35 s of run.
+* to cover every clock the controller uses, with 20 to spare. Once done is
+* high with en and vdd_ok steady, the controller holds its outputs (run
+* state), so the analog circuit sees no change without the edges, and each
+* edge costs about 0.35 s of run.
 Vclk  clks clk2 pulse(0 {vddd} 145u 5n 5n {5u-5n} 10u {clk_n1})
 Vclk2 clk2 0 pulse(0 {vddd} {clk_t2} 5n 5n {5u-5n} 10u {clk_n2})
 Rclk  clks clk 50
