@@ -140,8 +140,8 @@ transmission gates, detectors) are still schematics, and signoff's own table
 calls such a mixed run "schematic". The figures come from the sign-off run of
 `.ci/run` on a clean clone of commit c76bdc3 (`signoff run
 signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
-signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1856 s on 8 cores, and
-1766 s for the same benches one run earlier). The whole table of a run is
+signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1856 s on 8 cores; the
+runs of 826a5d7 and 3fb4b6e took 1766 and 1689 s). The whole table of a run is
 signoff's own build/signoff/arostat/spec/table.md, which `.ci/run` leaves, and
 doc/datasheet.md gives every row with its least, typical and greatest
 figure; every row missed stands in signoff/pending with its reason. Only
