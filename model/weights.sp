@@ -4,7 +4,7 @@
 * v(inp) is the input-referred offset; a second one sinks a current ix into the
 * Miller node lb that holds e near 0. The pair then stays at balance, where it
 * is linear, whatever the code: a weight taken from e alone at code 0 or 255
-* (e near +-20 mV) came out 1 % to 2 % off, from the pair's own curvature.
+* (e near +-20 mV) came out 2 % to 6 % off, from the pair's own curvature.
 * ix is read at code 128, at each single bit added to it, at code 0, and at
 * code 128 with the half cell on the search side; two targets of e at code 128
 * give de/dix, which turns each current into input-referred volts.
@@ -68,8 +68,8 @@ Esv  sv 0 out 0 1
 Vsh  sv sx {vthr_v-1.0}
 Ein  inn 0 sx 0 1
 
-* null: ix = gx (e - target) into lb; 1 mS holds e within 15 uV at the
-* largest bit, and the rest is taken out with de/dix
+* null: ix = gx (e - target) into lb; 1 mS holds e within 31 uV even at
+* code 0, and the rest is taken out with de/dix
 Eerr err 0 inn inp 1
 Vtarget err errt 0
 Gx   0 xc.lb errt 0 {gx}

@@ -117,14 +117,10 @@ module logic_tb;
     end
   endtask
 
-  // the model starts a new relaxation only when the code, th or tie moves, so
-  // a new offset is handed to it the same way
+  // a new offset starts the model's relaxation by itself
   task automatic set_offset(input real offset);
     vos = offset;
     u_model.vos = offset;
-    u_model.x_from = u_model.x_now();
-    u_model.t_from = $realtime * 1.0e-9;
-    u_model.target = u_model.e_code(trim, !th);
   endtask
 
   function automatic real magnitude(input real x);
