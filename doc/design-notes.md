@@ -545,6 +545,21 @@ are of signoff/arostat.toml with the core's extraction.
    bursts after done were tried and saved 3 % of a regulate run (127.4 against
    123.8 s at tt), and were left out.
 
+47. **The model missed a new offset until the code moved.** The first model
+   started the Miller node's relaxation only when trim, th or tie changed, so
+   an offset set between calibrations was not seen until the next trial code;
+   the logic bench had to restart the relaxation from outside the model.
+   model_run.sv was not affected, since entering the safe state moves th.
+   Fix: vos and w_half are in the model's sensitivity lists; the logic bench
+   sets the offset alone and gives the same figures (0 failures in 5853
+   checks, and 225 with the planted bit-index fault).
+48. **The datasheet's waveforms were too large.** ngspice's linearize takes the
+   transient's own step (0.1 us here, about 5 MB for regulate's 7 ms) and
+   cutout took no time window in the run tried. Fix: regulate.sp interpolates
+   its vectors onto a 1 us scale in a plot of their own (0.87 MB a run, no
+   measurable run time); gnuplot's enhanced text turned the underscore in
+   corner names into a subscript, so every plot uses noenhanced.
+
 ## Matching as drawn
 
 Centroids are printed by `make core` from the script's placement; offsets are
