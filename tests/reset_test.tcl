@@ -34,9 +34,9 @@ proc bench {tree {dir sim}} {
     set saved [pwd]
     cd $tree
     if {$dir eq ""} {
-        set command [list env -u SIGNOFF_DIR tclsh rtl/tb/reset.tcl]
+        set command [list env -u SIGNOFF_DIR tclsh rtl/tb/bench.tcl reset]
     } else {
-        set command [list env SIGNOFF_DIR=[file join $tree $dir] tclsh rtl/tb/reset.tcl]
+        set command [list env SIGNOFF_DIR=[file join $tree $dir] tclsh rtl/tb/bench.tcl reset]
     }
     set status [catch {exec {*}$command 2>@1} output]
     cd $saved
