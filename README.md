@@ -128,7 +128,7 @@ weights, en and vdd_ok dropped in each phase, overrides and resets, and
 checks the code against the rounding search's ideal, 78 clocks to done, the
 restore order and the safe state. The reset test (rtl/tb/reset_tb.sv) holds
 every input unknown through power-on and reset and counts the outputs that
-are X or Z. flow/ takes the controller through ORFS (146 um die, 282 cells)
+are X or Z. flow/ takes the controller through ORFS (146 um die, 282 cells in the bench flow of the sign-off run of c76bdc3)
 with CORNERS slow and fast, and the bench `flow` times the routed design at
 each stdcell corner alone with a 5 % derate.
 
