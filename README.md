@@ -141,7 +141,7 @@ calls such a mixed run "schematic". The figures come from the sign-off run of
 `.ci/run` on a clean clone of commit c76bdc3 (`signoff run
 signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
 signoff/arostat_core.toml`, SIGNOFF PASS; make test in 1856 s on 8 cores; the
-runs of 826a5d7 and 3fb4b6e took 1766 and 1689 s). The whole table of a run is
+runs of 826a5d7, 3fb4b6e and 6cf2f74 took 1766, 1689 and 1810 s). The whole table of a run is
 signoff's own build/signoff/arostat/spec/table.md, which `.ci/run` leaves, and
 doc/datasheet.md gives every row with its least, typical and greatest
 figure; every row missed stands in signoff/pending with its reason. Only

@@ -539,9 +539,9 @@ are of signoff/arostat.toml with the core's extraction.
    before the reset's release, since edges in reset change nothing, and the
    sweep's rows at tt, ss_hot and ss_cold sit on the model bench, with the
    sweep alone (calsweep) kept at tt for the planted trim fault, so that the
-   faults took 59 s against 110 s. The two runs after them took 1856 and
-   1689 s on the same machine, so the run-to-run spread is as large as the
-   saving. Shorter spare
+   faults took 59 s against 110 s. The three runs after them took 1856, 1689
+   and 1810 s on the same machine, so the run-to-run spread is as large as
+   the saving, and .ci/run stays near its 30 minutes (1814 s in the last). Shorter spare
    bursts after done were tried and saved 3 % of a regulate run (127.4 against
    123.8 s at tt), and were left out.
 
