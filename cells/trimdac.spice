@@ -1,31 +1,51 @@
-* trimdac: 8 binary-weighted current cells and one half cell, each steered to la
-* or lb and never off, so the difference into the load is (2 code - 255) I_lsb
-* plus or minus I_lsb/2 from the half cell (th = 1: to lb, the run side).
-* Current into lb raises lb and lowers the OTA output: a higher code corrects a
-* more positive output offset.
-* Unit source: sg13_hv_pmos W=1u L=144u (WL = 144 um2) in weak inversion at
-* about 120 pA: sigma(dI/I) = 4.5 mV.um/sqrt(144 um2) x gm/I (1/40 mV) = 0.9 %,
-* so the major carry (255 units) has sigma 16 x 0.9 % = 0.14 step (budget 0.15).
-* W = 1u keeps the drain junctions that hang on la/lb small (narrow and long).
-* Bit k is ONE device with m = 2^k (the kit scales its sigma by sqrt(m W L));
-* bits are separate instances, so they mismatch independently.
-* Steering switches: hv PMOS W=0.5u L=0.5u (small, so little charge and
-* capacitance on la/lb), gate tkb -> to lb when tk = 1, gate tk -> to la when 0.
+* trimdac: 8 binary-weighted steered current cells and a half cell into the OTA's load
 .subckt trimdac la lb s2 t0 t1 t2 t3 t4 t5 t6 t7 t0b t1b t2b t3b t4b t5b t6b t7b th thb vbt vdd vss
-XS0 n0 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=1   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS1 n1 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=2   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS2 n2 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=4   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS3 n3 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=8   as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS4 n4 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=16  as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS5 n5 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=32  as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS6 n6 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=64  as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XS7 n7 vbt vdd vdd sg13_hv_pmos w=1u l=144u m=128 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-* half cell: two units in series carry I_lsb/2 in weak inversion, as one
-* device of twice the length would; drawn from the array's own unit so that
-* it matches the bits
-XSH1 nhs vbt vdd vdd sg13_hv_pmos w=1u l=144u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XSH2 nh vbt nhs vdd sg13_hv_pmos w=1u l=144u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-* steering pairs
+* unit: four sub-units of W=1u L=36u in series, one 144 um2 device in weak
+* inversion at about 120 pA (0.9 % sigma, major carry 0.14 step); the
+* reference in bias is the same sub-unit in parallel, so every ratio is a count
+* bit k: four devices of m = 2^k whose inner nodes the bit's stacks share
+XS0a n0a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS0b n0b vbt n0a vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS0c n0c vbt n0b vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS0d n0 vbt n0c vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS1a n1a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=2 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS1b n1b vbt n1a vdd sg13_hv_pmos w=1u l=36u m=2 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS1c n1c vbt n1b vdd sg13_hv_pmos w=1u l=36u m=2 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS1d n1 vbt n1c vdd sg13_hv_pmos w=1u l=36u m=2 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS2a n2a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=4 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS2b n2b vbt n2a vdd sg13_hv_pmos w=1u l=36u m=4 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS2c n2c vbt n2b vdd sg13_hv_pmos w=1u l=36u m=4 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS2d n2 vbt n2c vdd sg13_hv_pmos w=1u l=36u m=4 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS3a n3a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=8 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS3b n3b vbt n3a vdd sg13_hv_pmos w=1u l=36u m=8 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS3c n3c vbt n3b vdd sg13_hv_pmos w=1u l=36u m=8 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS3d n3 vbt n3c vdd sg13_hv_pmos w=1u l=36u m=8 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS4a n4a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=16 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS4b n4b vbt n4a vdd sg13_hv_pmos w=1u l=36u m=16 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS4c n4c vbt n4b vdd sg13_hv_pmos w=1u l=36u m=16 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS4d n4 vbt n4c vdd sg13_hv_pmos w=1u l=36u m=16 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS5a n5a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=32 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS5b n5b vbt n5a vdd sg13_hv_pmos w=1u l=36u m=32 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS5c n5c vbt n5b vdd sg13_hv_pmos w=1u l=36u m=32 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS5d n5 vbt n5c vdd sg13_hv_pmos w=1u l=36u m=32 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS6a n6a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=64 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS6b n6b vbt n6a vdd sg13_hv_pmos w=1u l=36u m=64 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS6c n6c vbt n6b vdd sg13_hv_pmos w=1u l=36u m=64 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS6d n6 vbt n6c vdd sg13_hv_pmos w=1u l=36u m=64 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS7a n7a vbt vdd vdd sg13_hv_pmos w=1u l=36u m=128 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS7b n7b vbt n7a vdd sg13_hv_pmos w=1u l=36u m=128 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS7c n7c vbt n7b vdd sg13_hv_pmos w=1u l=36u m=128 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XS7d n7 vbt n7c vdd sg13_hv_pmos w=1u l=36u m=128 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+* half cell: two units in series carry I_lsb/2
+XSHa nha vbt vdd vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHb nhb vbt nha vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHc nhc vbt nhb vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHd nhd vbt nhc vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHe nhe vbt nhd vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHf nhf vbt nhe vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHg nhg vbt nhf vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+XSHh nh vbt nhg vdd sg13_hv_pmos w=1u l=36u m=1 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+* steering: small hv PMOS keeps charge and capacitance off la and lb
 XB0 lb t0b n0 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XA0 la t0  n0 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XB1 lb t1b n1 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
@@ -44,10 +64,7 @@ XB7 lb t7b n7 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=
 XA7 la t7  n7 vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XBH lb thb nh vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
 XAH la th  nh vdd sg13_hv_pmos w=0.5u l=0.5u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
-* stage 2's share: the DAC's 256 units add about 31 nA to the two load devices
-* at mid code, a current that does not scale with temperature as the pair's
-* does; the same current, by a copy of 256 units' W/L (16 of W=1u L=9u), is
-* added to stage 2's input device (at s2) so that its current density stays
-* the loads' and lb stays at la's level over temperature
-XSC s2 vbt vdd vdd sg13_hv_pmos w=1u l=9u m=16 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+* copy of the DAC's common current (256 units' worth) into stage 2, so that its
+* density follows the loads'; 64 sub-units in parallel
+XSC s2 vbt vdd vdd sg13_hv_pmos w=1u l=36u m=64 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 .ends trimdac
