@@ -88,15 +88,15 @@ flow_test:
 
 # The whole regulator on transistors at 27 C (tt); then every bench at every
 # corner; then the benches that read mismatch, over fixed seeds at tt.
-typ: cosim
+typ: cosim pex
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt --samples 0 -j $(JOBS) --out build/typ
-corners: cosim
+corners: cosim pex
 	$(SIGNOFF) sim $(CONFIG) regulate regulate_100meg offset ota loop trim noise tailgen biasbuf short powerup levelshift tgate comparator vdddet vddgood --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
-mc: cosim
+mc: cosim pex
 	$(SIGNOFF) sim $(CONFIG) regulate offset drift trim comparator --corner tt --samples $(SEEDS) -j $(JOBS) --out build/mc
 
 # Calibration on transistors with the controller in d_cosim (Verilator).
-cal: cosim
+cal: cosim pex
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 0 -j $(JOBS) --out build/cal
 
 # The README's test command: the controller's smoke test, the rules script's
@@ -146,9 +146,9 @@ layout_png: build/layout/core.gds layout/render.py
 # calibration, the model held at the transistors' code), and its 2,000-offset
 # calibration sweep at the typical and slow corners (build/calsweep/spec/
 # calsweep/CORNER/sweep.txt, which the datasheet plots).
-model: cosim
+model: cosim pex
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model
-calsweep:
+calsweep: pex
 	$(SIGNOFF) sim $(CONFIG) calsweep --corner tt,ss_hot,ss_cold --samples 0 -j 3 --out build/calsweep
 
 # The tests of the model benches' measurements (model/measure.tcl).
@@ -170,7 +170,7 @@ RUN   ?= build/signoff/arostat
 SWEEP ?= build/calsweep
 .PHONY: datasheet_test
 datasheet:
-	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@command -v gnuplot > /dev/null || { echo "make $@: gnuplot is missing (Debian's gnuplot-nox, which .ci/run installs)" >&2; exit 1; }
 	@if [ ! -f $(RUN)/report.json ] && [ "$(RUN)" = build/signoff/arostat ]; then \
 	  echo "make $@: $(RUN)/report.json is missing: signoff run $(CONFIG) -j $(JOBS)"; \
 	  $(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
