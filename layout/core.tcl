@@ -37,8 +37,8 @@ foreach name $otaports {trunkpin $name 0 0}
 # core: DAC at the origin, OTA above it, placed so that its lb trunk lands
 # 2 um from the DAC's lb port and its channel clears the DAC's vdd and vbt
 load core
-set xo 150.0
-set yo 282.0
+set xo 169.2
+set yo 300.4
 put trimdac 0 0
 put ota $xo $yo
 # one level only: Magic's GDS writer leaves the rppd's pSD out when the
