@@ -15,7 +15,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot
 SEEDS    ?= 10
 JOBS     ?= $(shell nproc)
 
-.PHONY: all typ corners mc cal test ctrl_smoke meas_test cosim core lvs pex layout_png model calsweep model_test flow datasheet clean
+.PHONY: all typ corners mc cal planted test ctrl_smoke meas_test cosim core lvs pex layout_png model calsweep model_test flow datasheet clean
 
 all: test
 
@@ -86,12 +86,18 @@ logic_test:
 flow_test:
 	tclsh tests/flow_test.tcl
 
+# The analog top's copy with an offset planted at the OTA's input, for the
+# bench offset_planted (benches/planted.tcl).
+planted: build/planted/arostat.spice
+build/planted/arostat.spice: cells/arostat.spice benches/planted.tcl
+	tclsh benches/planted.tcl cells/arostat.spice $@
+
 # The whole regulator on transistors at 27 C (tt); then every bench at every
 # corner; then the benches that read mismatch, over fixed seeds at tt.
 typ: cosim pex
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt --samples 0 -j $(JOBS) --out build/typ
-corners: cosim pex
-	$(SIGNOFF) sim $(CONFIG) regulate regulate_100meg offset ota loop trim noise tailgen biasbuf short powerup levelshift tgate comparator vdddet vddgood --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
+corners: cosim pex planted
+	$(SIGNOFF) sim $(CONFIG) regulate regulate_100meg offset offset_planted ota loop trim noise tailgen biasbuf short powerup levelshift tgate comparator vdddet vddgood --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
 mc: cosim pex
 	$(SIGNOFF) sim $(CONFIG) regulate offset drift trim comparator --corner tt --samples $(SEEDS) -j $(JOBS) --out build/mc
 
@@ -103,7 +109,7 @@ cal: cosim pex
 # tests and the rules on the core, the core's extraction, the measurements'
 # test decks, then the two sign-off runs side by side, the drawn core's on one
 # core (.ci/run prints signoff/pending after them).
-test: cosim ctrl_smoke rules_test model_test logic_test flow_test datasheet_test rules pex
+test: cosim planted ctrl_smoke rules_test model_test logic_test flow_test datasheet_test rules pex
 	$(MAKE) -j 2 meas_test
 	@echo "signoff run $(CORE_CONFIG) -j 1 (beside the next run; its report follows it)"
 	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/arostat_core.log 2>&1 & core=$$!; \

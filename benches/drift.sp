@@ -11,8 +11,11 @@
 * drift_up_mv: -40 C code at 85 C; drift_down_mv: 85 C code at -40 C
 * drift_vlo_mv, drift_vhi_mv: 3.3 V code at 3.0 V and at 3.6 V (27 C)
 * vos_raw_mv, signed: the error at code 128 and 27 C, the raw offset.
+* vos_plant (V) adds a source in series with the OTA's non-inverting input, so
+* that the correction found covers a large offset; vbuf_plant (V) one in series
+* with the trim reference amplifier's input, which moves the trim step.
 .include cells.inc
-.param vdd=3.3 vddd=1.2 vthr_v=1.74
+.param vdd=3.3 vddd=1.2 vthr_v=1.74 vos_plant=0 vbuf_plant=0
 * KLU: the same figures within 0.1 uV as the default solver on the extracted
 * core, in 40 s against 108 s (tt, sample 1)
 .option klu
@@ -25,7 +28,8 @@ Vrefs vrefs 0 1.0
 Rref  vrefs vref 1k
 Vthrs vthrs 0 {vthr_v}
 Rthr  vthrs vthr 10k
-XB  ibias vbp vbn vbc vbt vbt vbl vdd 0 bias
+Vbufp vrefb vref {vbuf_plant}
+XB  ibias vrefb vbp vbn vbc vbt vbt vbl vdd 0 bias
 XTG vbtail vbcas vbp vdd 0 tailgen
 * the code as a voltage, so that a DC sweep can step it; each bit and its
 * complement at vdd levels
@@ -50,7 +54,8 @@ Bb7 t7b 0 v=v(vdd)*(1-bit(v(code),7))
 * run state: th to lb, Cc in, follower on, inputs untied, strobe low
 Bhi hi 0 v=v(vdd)
 Vlo lo 0 0
-XC vref inn out hi lo t0 t1 t2 t3 t4 t5 t6 t7 t0b t1b t2b t3b t4b t5b t6b t7b hi lo vbtail vbcas vbt vdd 0 core
+Vplant inp vref {vos_plant}
+XC inp inn out hi lo t0 t1 t2 t3 t4 t5 t6 t7 t0b t1b t2b t3b t4b t5b t6b t7b hi lo vbtail vbcas vbt vdd 0 core
 XF out force hi lo vbl vdd 0 follower
 XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
 XTIE vref inn lo hi vdd 0 tgate
@@ -60,7 +65,7 @@ Clead top 0 10p
 Rsens top 0 100k
 Rsl top sense 1
 * the loop's own level, as a first guess for each operating point
-.nodeset v(top)=1.0 v(out)={vthr_v} v(inn)=1.0
+.nodeset v(top)=1.0 v(out)={vthr_v} v(inn)=1.0 v(vbt)={vdd-0.74} v(xb.x)=1.0
 .control
 alter vdd dc = 3.3
 option temp = -40

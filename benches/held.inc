@@ -40,4 +40,4 @@ Rsens top 0 {rsens}
 * the loop's own level, as a first guess for each operating point, released
 * before it is solved (a DC solution from nothing was seen to fail at ff_hot,
 * and ngspice's fallback, a short transient, ends before tailgen has started)
-.nodeset v(top)=1.0 v(xdut.out)={vthr_v} v(xdut.inn)=1.0
+.nodeset v(top)=1.0 v(xdut.out)={vthr_v} v(xdut.inn)=1.0 v(xdut.vbt)={vdd-0.74} v(xdut.xbias.x)=1.0

@@ -22,7 +22,7 @@ Rdd   vdds vdd 1
 Vddd  vddd 0 {vddd}
 Ibias vdd ibias 1u
 Ribias vdd ibias 1g
-XB ibias vbp vbn vbc vbt vbt vbl vdd 0 bias
+XB ibias inp vbp vbn vbc vbt vbt vbl vdd 0 bias
 XTG vbtail vbcas vbp vdd 0 tailgen
 * code 128 at vdd levels (after the level shifters), th on its run side
 Vhi hi 0 {vdd}
@@ -55,7 +55,7 @@ XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
 .option klu rshunt=1e12
 * the beta multiplier also has a state with no current; each operating
 * point, the one after the reset too, is started at the working one
-.nodeset v(vbtail)={vdd-0.6} v(vbcas)={vdd-0.85} v(out)={vthr_v} v(inn)=1.0
+.nodeset v(vbtail)={vdd-0.6} v(vbcas)={vdd-0.85} v(out)={vthr_v} v(inn)=1.0 v(vbt)={vdd-0.74} v(xb.x)=1.0
 .control
 op
 ac dec 20 1e-5 1e6

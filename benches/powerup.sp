@@ -24,8 +24,9 @@
 .param tend={seq == 3 ? 4.6m : 3.0m}
 .csparam tend={tend} vddh={vddd/2}
 
-* KLU, as in cal.inc
-.option klu
+* KLU, as in cal.inc; a charge tolerance of 1e-17 C, without which the run
+* stopped with 'timestep too small' at the end of a vdd ramp at ss_cold
+.option klu chgtol=1e-17
 
 * supplies behind 1 Ohm
 Vdd   vdds 0 pwl(0 0 {tdd} 0 {tdd1} {vdd1} {tdd2} {vdd})

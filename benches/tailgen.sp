@@ -9,13 +9,15 @@
 .include cells.inc
 .param vdd=3.3
 .subckt tgdut vdd vss probe
-Ibias vdd ibias 1u
+* the 1 uA bias input and the 1.000 V reference come up with the supply, as
+* from the chip's own reference: the input needs 0.3 V across it
+Bibias vdd ibias i = 1u*min(1, max(0, v(vdd, ibias)/0.3))
 Ribias vdd ibias 1g
-XB ibias vbp vbn vbc vbt vbt vbl vdd vss bias
+Bref ref vss v = min(1.0, max(v(vdd, vss), 0))
+XB ibias ref vbp vbn vbc vbt vbt vbl vdd vss bias
 XTG vbtail vbcas vbp vdd vss tailgen
 * the core it feeds, Cc open as in calibration, code 128
 XO ref ref out vss vdd vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vdd vss vdd vss vbtail vbcas vbt vdd vss core
-Vref ref vss 1.0
 Cl out vss 1p
 XP  pp  vbtail vdd vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 XPC probe vbcas pp vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
@@ -29,7 +31,8 @@ Vps ps 0 0.5
 * Gm: one more copy on a steady supply, with the pair's drains held at 0.4 V
 Vg  vg 0 {vdd}
 Ibg vg ibg 1u
-XBG ibg gvbp gvbn gvbc gvbt gvbt gvbl vg 0 bias
+Vgref gref 0 1.0
+XBG ibg gref gvbp gvbn gvbc gvbt gvbt gvbl vg 0 bias
 XTGG gvbtail gvbcas gvbp vg 0 tailgen
 XPT t    gvbtail vg vg sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
 XPTC cs  gvbcas  t  vg sg13_hv_pmos w=10u l=2u m=8 as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
@@ -40,9 +43,9 @@ Vinn inn 0 1.0
 Vd1 d1 0 0.4
 Vd2 d2 0 0.4
 * KLU, with 1 pA/V from every node (rshunt 1e12, against nanoamperes in
-* each branch): on the extracted core the default solver, and KLU alone at
-* some layouts, stop with 'timestep too small' at the fast ramp's start-up
-.option klu rshunt=1e12
+* each branch) and a charge tolerance of 1e-17 C: without them the run stops
+* with 'timestep too small' during one of the two ramps at some corners
+.option klu rshunt=1e12 chgtol=1e-17
 .control
 tran 1u 11m 0 10u
 let start_signal = i(vpf)

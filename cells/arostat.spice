@@ -9,9 +9,9 @@
 * cmp and vdd_ok leave at vddd levels.
 .subckt arostat vdd vss vddd vref vthr ibias force sense fol_on tie cc_on strobe th
 + t0 t1 t2 t3 t4 t5 t6 t7 cmp vdd_ok
-* the gate buffer's sense (vbtf) joins vbt here; once drawn, at the far end
+* the trim reference's gate (vbtf) joins vbt here; once drawn, at the far end
 * of the DAC's gate line
-XBIAS ibias vbp vbn vbc vbt vbt vbl vdd vss bias
+XBIAS ibias vref vbp vbn vbc vbt vbt vbl vdd vss bias
 * constant-gm bias of the OTA
 XTG   vbtail vbcas vbp vdd vss tailgen
 * the OTA with its trim array
