@@ -16,9 +16,8 @@
 * with the trim reference amplifier's input, which moves the trim step.
 .include cells.inc
 .param vdd=3.3 vddd=1.2 vthr_v=1.74 vos_plant=0 vbuf_plant=0
-* KLU: the same figures within 0.1 uV as the default solver on the extracted
-* core, in 40 s against 108 s (tt, sample 1)
-.option klu
+* the default solver: with KLU the operating points of the stacked DAC fell
+* back on a transient at tt
 Vdd   vdds 0 {vdd}
 Rdd   vdds vdd 1
 Vddd  vddd 0 {vddd}

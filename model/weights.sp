@@ -27,7 +27,7 @@ Rdd   vdds vdd 1
 Vddd  vddd 0 {vddd}
 Ibias vdd ibias 1u
 Ribias vdd ibias 1g
-XB ibias vbp vbn vbc vbt vbt vbl vdd 0 bias
+XB ibias inp vbp vbn vbc vbt vbt vbl vdd 0 bias
 XTG vbtail vbcas vbp vdd 0 tailgen
 
 * the code as a voltage, each bit and its complement at vdd levels (after the
@@ -85,7 +85,7 @@ XCMP out vthr lo hi cmp vbc vdd vddd 0 comparator
 
 * KLU and 1 pA/V shunts, as in the ota bench
 .option klu rshunt=1e12
-.nodeset v(vbtail)={vdd-0.6} v(vbcas)={vdd-0.85} v(out)={vthr_v} v(inn)=1.0
+.nodeset v(vbtail)={vdd-0.6} v(vbcas)={vdd-0.85} v(out)={vthr_v} v(inn)=1.0 v(vbt)={vdd-0.74} v(xb.x)=1.0
 .csparam vdd_v={vdd} gx_v={gx}
 .control
 save inp inn out top errt

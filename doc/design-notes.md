@@ -590,3 +590,58 @@ sign-off run of this layout (clean clone of 67a5eff).
 | tau1 | 9.99 us | 9.78 us |
 | phase margin at 1 k, 100 k, 10 MOhm | 107.5, 108.5, 106.1 deg | 107.2, 108.2, 105.8 deg |
 | phase margin at 100 MOhm | 86.7 deg | 86.1 deg |
+
+## The trim step as a ratio of resistors
+
+Figures below are of the extracted core unless they say schematic; runs
+named `signoff sim ...` are of signoff/arostat.toml.
+
+49. **The held code drifted in proportion to its correction.** The trim
+   current came from the 1 uA input through the compact reference diode, a
+   device of unlike geometry, so I_lsb moved against Gm with temperature:
+   with 5 and 10 mV planted at the OTA's input (scratch copy of the drift
+   bench, tt), the 85 C code held at -40 C was 0.53 and 1.12 mV off. The
+   drift rows passed only because the seeds' raw offsets are small. Fix
+   (cells/bias.spice): 256 of the DAC's own sub-units (W=1u L=36u) in
+   parallel carry vref / R_t, and an amplifier holds their drain x at vref
+   by moving the DAC's gate line itself. Each DAC unit is four of the same
+   sub-units in series, so I_lsb = vref / (1024 R_t) by count, and no offset
+   lies between the reference's gates and the DAC's. R_t is tailgen's rppd
+   segments with rhigh in the same share, so the step is vref times a ratio
+   of resistors: 149.0 to 155.1 uV over the four corners on the schematic
+   (`trim --schematic`), where the compact diode gave 131 to 187 uV.
+50. **The reference amplifier's tail was starved.** The first amplifier was
+   an NMOS pair at x's 1 V with source degeneration to lower its gm; at
+   ss_cold the degeneration left the tail 36 to 51 mV of drain voltage, and
+   the gate line slewed at 1.6 V/ms at power-up. Fix: two PMOS followers
+   lift vref and x by one Vsg, and a long pair (W=2u L=20u) sets the gm
+   without degeneration.
+51. **The reference loop had 30 degrees.** Both the gate line (about 220 pF
+   of gates) and x are high-impedance nodes. A zero from Rz = 1.5 MOhm and
+   Cz = 22 pF on x gives 62.8 to 68.0 degrees at 15 to 35 kHz over the
+   corners (`biasbuf --schematic`, four corners); 260 kOhm with 11 pF gave
+   30 degrees.
+52. **tailgen set most of the step's spread.** Over 10 seeds at ss_cold the
+   step's sigma was 4.8 % of its mean, against 4 %. Runs with the mismatch
+   left on in one block alone (scratch copies of those seeds) gave 3.3 % for
+   tailgen, 1.1 % for the OTA (its tail copy), 0.5 % for bias and 0.1 % for
+   the DAC. Fix (cells/tailgen.spice): the 1:1 NMOS mirror moved to strong
+   inversion (W=1u L=100u units, gm/I about 5 /V), so that its mismatch
+   scales K by a ratio that does not move with temperature, and the K pair
+   went from 4 and 32 units to 16 and 128 (R to a quarter, 12 segments), so
+   that its Vt mismatch is 0.27 mV sigma and the reference's to the OTA's
+   tail 0.25 mV.
+53. **A trim operating point fell back to a transient.** At ss_cold, seed 2,
+   the first operating point of the trim bench failed gmin and source
+   stepping, and the transient fallback gave a span of 1021 mV. A nodeset of
+   the gate line (vdd - 0.74 V) and of x (1.0 V) in held.inc, drift.sp,
+   ota.sp, biasbuf.sp and model/weights.sp lets it converge.
+54. **Start-up runs stopped with 'timestep too small'.** With the stacked
+   DAC the tailgen bench stopped during one of its two ramps at tt and
+   ss_cold, and the powerup bench at the end of a vdd ramp at ss_cold
+   (sequences 1 and 2). The stop followed the half cell's eight sub-units in
+   series (a half cell of two 144 um units ran through) and tailgen's
+   start-up kick. In the tailgen bench the reference and the 1 uA input now
+   come up with the supply, as in the powerup bench, and both benches set a
+   charge tolerance of 1e-17 C; every corner then runs through (tailgen's
+   start 22 to 47 us after the fast ramp; powerup's error 0.028 to 0.186 mV).
