@@ -5,8 +5,10 @@
 * in ohms, as a voltage), en, ovr and the ovr_code bits oc0..oc7 (vddd levels),
 * the clock's bursts (clk_n1, clk_t2, clk_n2) and the transient.
 * KLU solves the whole regulator's transient about twice as fast as the
-* default sparse solver (.noise benches keep the default, which KLU breaks)
-.option klu
+* default sparse solver (.noise benches keep the default, which KLU breaks);
+* a charge tolerance of 1e-17 C, without which the 100 MOhm run stopped with
+* 'timestep too small' during the supply ramp
+.option klu chgtol=1e-17
 * supplies ramp together from 0 over 100 us, each with 1 Ohm source resistance
 Vdd   vdds 0 pwl(0 0 100u {vdd})
 Rdd   vdds vdd 1

@@ -32,10 +32,9 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
        residual passed 150 uV.
      - Serious
      - Half cell on the search side, flipped at restore (rounding search).
-       The step is now set by a resistor, not temperature: 132 to 187 uV over
-       the corners, and 110.8 uV at most is left over 10 seeds at tt and at
-       ss_cold (extracted core). The model runs the same rounding search
-       through the RTL over 2,000 offsets at tt, ss_hot and ss_cold.
+       The step is now a ratio of resistors times vref, nearly the same at
+       every corner (E1). The model runs the same rounding search through
+       the RTL over 2,000 offsets at tt, ss_hot and ss_cold.
      - Row trim_lsb at every corner; residual_offset over 10 seeds at tt and
        ss_cold; meas_search and meas_span test decks; rows
        model_sweep_over_limit and model_sweep_worst (the model's sweep); the
@@ -98,14 +97,13 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
      - The held correction grew as absolute temperature while the offset
        did not: 1.8 mV off at -40 and 85 C after calibration at 27 C.
      - Serious
-     - Constant-gm tail (tailgen), trim current from the fixed input. Figures
-       of the 27 C code held at either end over 10 seeds are in the README.
+     - Constant-gm tail (tailgen); the trim current as vref / R_t (E1).
      - Bench drift, rows drift_cold and drift_hot over 10 seeds at tt.
    * - D1
      - With Gm set by a resistor, the slow corners take the largest step.
      - Moderate
-     - Span aimed at 19.5 mV at tt (19.8 as built); half a step at most
-       93 uV, span at least 16.7 mV over the corners (trim bench, schematic).
+     - Span aimed at 19.5 mV at tt; since the step became a ratio of
+       resistors (E1) it is nearly the same at every corner.
      - Rows trim_lsb, trim_span_lo_budget, trim_span_hi_budget at every
        corner, trim_lsb_spread over 10 seeds. The ss-with-bcs-passives
        crossing is a scratch run outside CI (span at least 18.59 mV, step
@@ -120,13 +118,14 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
      - Copies of the trim current between unlike geometries moved I_lsb with
        temperature.
      - Serious
-     - Not fixed as proposed. A reference of identical units (a stack of
-       input units into a diode of DAC units) was built and then set aside:
-       its node settles in milliseconds at power-up, and the first
-       calibration after power-up went wrong (design note 32). The compact
-       reference diode stays; what its geometry adds is inside the drift
-       figures, which meet the budget (0.241 mV worst over 10 seeds).
-     - Bench drift, all six rows over 10 seeds at tt.
+     - Fixed with E1. The first reference of identical units (a stack of
+       input units into a diode of DAC units) settled in milliseconds at
+       power-up and was set aside (design note 32); the compact diode that
+       replaced it kept the drift, which the drift bench's seeds could not
+       show, since their raw offsets are small. Offsets planted at the OTA's
+       input showed it (E1).
+     - Rows drift_*_planted (planted offsets of -10 to +10 mV) and the six
+       drift rows over 10 seeds at tt.
    * - D4
      - The budgets did not close across a temperature swing: calibration at
        one end and running at the other.
@@ -135,3 +134,50 @@ gives the last sign-off run's values, all on the extracted core. "Pending" means
        85 C code at -40 C 0.241 mV, worst of 10 seeds (sign-off run on a
        clean clone, schematic).
      - Rows drift_up and drift_down over 10 seeds at tt.
+   * - E1
+     - The held code drifted in proportion to its correction: with 5 and
+       10 mV planted at the OTA's input, the code found at one end of the
+       temperature range and held at the other was 0.53 and 1.12 mV off
+       (scratch copy of the drift bench, extracted core, tt).
+     - Serious
+     - I_lsb = vref / (1024 R_t): 256 of the DAC's sub-units carry vref /
+       R_t, held there by an amplifier that moves the DAC's own gate line, and
+       R_t is tailgen's resistor mix, so the step is a ratio of resistors
+       times vref (design note 49).
+     - Rows drift_cold_planted to drift_vhi_planted at planted offsets of
+       -10, -5, 0, +5 and +10 mV (drift bench, tt); the six drift rows over
+       10 seeds.
+   * - E4
+     - The step followed R over process, and its spread over seeds passed
+       the span and step budgets at the corner ends (span 16.0 mV at ff_hot,
+       step 208 uV and 5.3 % sigma at ss_cold).
+     - Moderate
+     - The step as a ratio of resistors (E1); tailgen's NMOS mirror in
+       strong inversion and its K pair four times larger, which took most of
+       the spread (design note 52).
+     - Rows trim_span_lo_mc, trim_span_hi_mc, trim_lsb_mc and
+       trim_lsb_spread over 10 seeds at tt, ss_cold and ff_hot; trim_lsb and
+       the span budgets at every corner.
+   * - F1
+     - A last diode of DAC units fed at I_lsb settles too slowly for the
+       first search after power-up.
+     - Serious
+     - No diode: the reference sub-units sit on the DAC's gate line and the
+       amplifier drives the line with 2 uA; each DAC unit is a stack of four
+       sub-units, so the reference is 256 sub-units in parallel and the
+       ratio stays a count. The stacks of a bit share their inner nodes in
+       the layout, and the extraction merges them into four devices a bit.
+     - Row residual_offset_planted: the first calibration after power-up
+       with -10 and +10 mV planted at the OTA's input, every corner (bench
+       offset_planted); regulate and powerup at every corner.
+   * - F2
+     - A random voltage between the reference's gates and the DAC's, and
+       tailgen's mirrors, make the correction drift over seeds.
+     - Serious
+     - The reference's gates are the DAC's gate line, so the amplifier's
+       offset only moves x, and I_lsb by 0.1 % a millivolt. tailgen's NMOS
+       mirror is in strong inversion (0.5 mV sigma, a ratio flat in
+       temperature) and its K pair is 16 and 128 units (0.27 mV sigma).
+     - Rows drift_cold_reference to drift_down_reference (1 mV planted at
+       the reference amplifier's input on a 10 mV correction, tt); the drift
+       rows over 10 seeds; trim_lsb_spread.

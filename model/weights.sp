@@ -92,44 +92,69 @@ save inp inn out top errt
 op
 let v_gate = v(top) - 1.0
 print v_gate
-dc vindex 0 8 1
-let e_code = v(inn) - v(inp)
-let ix_code = gx_v * v(errt)
-let e_128 = e_code[0]
-let ix_128 = ix_code[0]
-let e_bit_0 = e_code[1]
-let ix_bit_0 = ix_code[1]
-let e_bit_1 = e_code[2]
-let ix_bit_1 = ix_code[2]
-let e_bit_2 = e_code[3]
-let ix_bit_2 = ix_code[3]
-let e_bit_3 = e_code[4]
-let ix_bit_3 = ix_code[4]
-let e_bit_4 = e_code[5]
-let ix_bit_4 = ix_code[5]
-let e_bit_5 = e_code[6]
-let ix_bit_5 = ix_code[6]
-let e_bit_6 = e_code[7]
-let ix_bit_6 = ix_code[7]
-let e_0 = e_code[8]
-let ix_0 = ix_code[8]
-print e_128 ix_128 e_bit_0 ix_bit_0 e_bit_1 ix_bit_1 e_bit_2 ix_bit_2 e_bit_3 ix_bit_3
-print e_bit_4 ix_bit_4 e_bit_5 ix_bit_5 e_bit_6 ix_bit_6 e_0 ix_0
-dc vtarget 0 100u 100u
-let e_slope = v(inn) - v(inp)
-let ix_slope = gx_v * v(errt)
-let e_low = e_slope[0]
-let ix_low = ix_slope[0]
-let e_high = e_slope[1]
-let ix_high = ix_slope[1]
-print e_low ix_low e_high ix_high
-dc vth $&vdd_v 0 -$&vdd_v
-let e_half = v(inn) - v(inp)
-let ix_half = gx_v * v(errt)
-let e_run = e_half[0]
-let ix_run = ix_half[0]
-let e_search = e_half[1]
-let ix_search = ix_half[1]
-print e_run ix_run e_search ix_search
+* each point an operating point from the nodeset: a DC sweep started its
+* first point from nothing and landed on the servos' railed solution
+set names = ( 128 bit_0 bit_1 bit_2 bit_3 bit_4 bit_5 bit_6 0 )
+set index = 0
+foreach name $names
+  alter vindex dc = $index
+  op
+  let e = v(inn) - v(inp)
+  let ix = gx_v * v(errt)
+  set e_{$name} = "$&e"
+  set ix_{$name} = "$&ix"
+  let next = $index + 1
+  set index = "$&next"
+end
+alter vindex dc = 0
+set targets = ( low high )
+set target = 0
+foreach name $targets
+  alter vtarget dc = $target
+  op
+  let e = v(inn) - v(inp)
+  let ix = gx_v * v(errt)
+  set e_{$name} = "$&e"
+  set ix_{$name} = "$&ix"
+  set target = 100u
+end
+alter vtarget dc = 0
+set sides = ( run search )
+set level = $&vdd_v
+foreach name $sides
+  alter vth dc = $level
+  op
+  let e = v(inn) - v(inp)
+  let ix = gx_v * v(errt)
+  set e_{$name} = "$&e"
+  set ix_{$name} = "$&ix"
+  set level = 0
+end
+echo "e_128 = $e_128"
+echo "ix_128 = $ix_128"
+echo "e_bit_0 = $e_bit_0"
+echo "ix_bit_0 = $ix_bit_0"
+echo "e_bit_1 = $e_bit_1"
+echo "ix_bit_1 = $ix_bit_1"
+echo "e_bit_2 = $e_bit_2"
+echo "ix_bit_2 = $ix_bit_2"
+echo "e_bit_3 = $e_bit_3"
+echo "ix_bit_3 = $ix_bit_3"
+echo "e_bit_4 = $e_bit_4"
+echo "ix_bit_4 = $ix_bit_4"
+echo "e_bit_5 = $e_bit_5"
+echo "ix_bit_5 = $ix_bit_5"
+echo "e_bit_6 = $e_bit_6"
+echo "ix_bit_6 = $ix_bit_6"
+echo "e_0 = $e_0"
+echo "ix_0 = $ix_0"
+echo "e_low = $e_low"
+echo "ix_low = $ix_low"
+echo "e_high = $e_high"
+echo "ix_high = $ix_high"
+echo "e_run = $e_run"
+echo "ix_run = $ix_run"
+echo "e_search = $e_search"
+echo "ix_search = $ix_search"
 .endc
 .end

@@ -622,15 +622,23 @@ named `signoff sim ...` are of signoff/arostat.toml.
    corners (`biasbuf --schematic`, four corners); 260 kOhm with 11 pF gave
    30 degrees.
 52. **tailgen set most of the step's spread.** Over 10 seeds at ss_cold the
-   step's sigma was 4.8 % of its mean, against 4 %. Runs with the mismatch
-   left on in one block alone (scratch copies of those seeds) gave 3.3 % for
+   step's sigma was 4.8 % of its mean (7.0 % on another draw of the same
+   seeds after a netlist change), against 4 %. Runs with the mismatch left
+   on in one block alone (scratch copies of those seeds) gave 3.3 % for
    tailgen, 1.1 % for the OTA (its tail copy), 0.5 % for bias and 0.1 % for
-   the DAC. Fix (cells/tailgen.spice): the 1:1 NMOS mirror moved to strong
-   inversion (W=1u L=100u units, gm/I about 5 /V), so that its mismatch
-   scales K by a ratio that does not move with temperature, and the K pair
-   went from 4 and 32 units to 16 and 128 (R to a quarter, 12 segments), so
-   that its Vt mismatch is 0.27 mV sigma and the reference's to the OTA's
-   tail 0.25 mV.
+   the DAC. Three changes to tailgen were tried (`trim --samples 10`, tt,
+   ss_cold and ff_hot):
+   - the NMOS mirror in strong inversion and the K pair at 16 and 128 units
+     on R / 4: 2.5, 3.3 and 2.1 %, but the model bench's nulled operating
+     points no longer converged (gmin and source stepping failed, and the
+     transient fallback ended before tailgen had started);
+   - the K pair at 16 and 128 units with a weak-inversion mirror of 28 units
+     a side: 3.0, 3.9 and 2.4 %, with the same convergence failure;
+   - the NMOS mirror alone in strong inversion (one W=1u L=100u device a
+     side at 60 nA, gm/I about 5 /V), currents and R as before: its 1 mV
+     sigma now scales K by a ratio (0.5 %) that does not move with
+     temperature, where the weak-inversion mirror added 0.78 mV to the
+     PTAT voltage. This one is kept (cells/tailgen.spice).
 53. **A trim operating point fell back to a transient.** At ss_cold, seed 2,
    the first operating point of the trim bench failed gmin and source
    stepping, and the transient fallback gave a span of 1021 mV. A nodeset of
