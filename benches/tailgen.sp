@@ -9,14 +9,15 @@
 .include cells.inc
 .param vdd=3.3
 .subckt tgdut vdd vss probe
-* the 1 uA bias input and the 1.000 V reference come up with the supply, as
-* from the chip's own reference: the input needs 0.3 V across it
+* the 1 uA bias input comes up with the supply and needs 0.3 V across it;
+* the trim reference is held off (its vref at vss, the DAC's gate line at
+* vdd), so that the bench judges tailgen's start alone
 Bibias vdd ibias i = 1u*min(1, max(0, v(vdd, ibias)/0.3))
 Ribias vdd ibias 1g
-Bref ref vss v = min(1.0, max(v(vdd, vss), 0))
-XB ibias ref vbp vbn vbc vbt vbt vbl vdd vss bias
+XB ibias vss vbp vbn vbc vbt vbt vbl vdd vss bias
 XTG vbtail vbcas vbp vdd vss tailgen
 * the core it feeds, Cc open as in calibration, code 128
+Vref ref vss 1.0
 XO ref ref out vss vdd vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vdd vss vdd vss vbtail vbcas vbt vdd vss core
 Cl out vss 1p
 XP  pp  vbtail vdd vdd sg13_hv_pmos w=10u l=2u as=4e-12 ad=4e-12 ps=21e-6 pd=21e-6
@@ -43,9 +44,10 @@ Vinn inn 0 1.0
 Vd1 d1 0 0.4
 Vd2 d2 0 0.4
 * KLU, with 1 pA/V from every node (rshunt 1e12, against nanoamperes in
-* each branch) and a charge tolerance of 1e-17 C: without them the run stops
-* with 'timestep too small' during one of the two ramps at some corners
-.option klu rshunt=1e12 chgtol=1e-17
+* each branch), a charge tolerance of 1e-17 C and first-order integration:
+* without them the run stopped with 'timestep too small' during one of the
+* two ramps, at a different corner for each change of the circuit
+.option klu rshunt=1e12 chgtol=1e-17 maxord=1
 .control
 tran 1u 11m 0 10u
 let start_signal = i(vpf)

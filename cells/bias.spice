@@ -27,12 +27,12 @@ XN3  vbl   vbl   vss vss sg13_hv_nmos w=2u l=4u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 
 * trim reference: I_lsb = vref / (1024 R_t). 256 of the DAC's sub-units in
 * parallel carry vref / R_t and the amplifier below holds x at vref by moving
 * the DAC's gate line, so every unit copies a count of them with no offset
-* between their gates. R_t is 315 of tailgen's rppd segments with rhigh in the
+* between their gates. R_t is 308 of tailgen's rppd segments with rhigh in the
 * same share, so the step is vref times a ratio of resistors. The sub-units
 * take their gate at the far end of the line (vbtf).
 XPR  x    vbtf vdd  vdd sg13_hv_pmos w=1u l=36u m=256 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
-XRT  x    rt   vss rppd w=0.5u l=46.5u b=314
-XRTH rt   vss  vss rhigh w=0.5u l=211u
+XRT  x    rt   vss rppd w=0.5u l=48.4u b=307
+XRTH rt   vss  vss rhigh w=0.5u l=215.6u
 * gate-line amplifier: PMOS followers lift vref and x by one Vsg so that the
 * NMOS pair's tail keeps its headroom at 1 V; its offset only moves x, 0.1 %
 * of I_lsb a millivolt. 20 bias units (2 uA) slew the line's 220 pF in about

@@ -626,30 +626,42 @@ named `signoff sim ...` are of signoff/arostat.toml.
    seeds after a netlist change), against 4 %. Runs with the mismatch left
    on in one block alone (scratch copies of those seeds) gave 3.3 % for
    tailgen, 1.1 % for the OTA (its tail copy), 0.5 % for bias and 0.1 % for
-   the DAC. Three changes to tailgen were tried (`trim --samples 10`, tt,
-   ss_cold and ff_hot):
-   - the NMOS mirror in strong inversion and the K pair at 16 and 128 units
-     on R / 4: 2.5, 3.3 and 2.1 %, but the model bench's nulled operating
-     points no longer converged (gmin and source stepping failed, and the
-     transient fallback ended before tailgen had started);
-   - the K pair at 16 and 128 units with a weak-inversion mirror of 28 units
-     a side: 3.0, 3.9 and 2.4 %, with the same convergence failure;
-   - the NMOS mirror alone in strong inversion (one W=1u L=100u device a
-     side at 60 nA, gm/I about 5 /V), currents and R as before: its 1 mV
-     sigma now scales K by a ratio (0.5 %) that does not move with
-     temperature, where the weak-inversion mirror added 0.78 mV to the
-     PTAT voltage. This one is kept (cells/tailgen.spice).
-53. **A trim operating point fell back to a transient.** At ss_cold, seed 2,
+   the DAC. tailgen's reference side (4 units) set both the K ratio's
+   voltage error and the copy to the OTA's tail. Three changes were tried
+   (`trim --samples 10`, sigma over mean at tt, ss_cold and ff_hot):
+   - the NMOS mirror alone in strong inversion, currents and R as before:
+     3.7, 5.0 and 3.0 %;
+   - the K pair at 16 and 128 units on R / 4 with a weak-inversion mirror of
+     28 units a side: 3.0, 3.9 and 2.4 %;
+   - the K pair at 16 and 128 units on R / 4 and the NMOS mirror in strong
+     inversion (W=1u L=100u, gm/I about 5 /V, so that its mismatch scales K
+     by a ratio that does not move with temperature): 2.5, 3.3 and 2.1 %.
+     This one is kept (cells/tailgen.spice).
+53. **The model's nulled operating points did not converge.** With the
+   larger tailgen the weights deck's operating points failed gmin and
+   source stepping, and ngspice's transient fallback (10 us) ended before
+   tailgen had started, so the bits read -2.14 V. A DC sweep's first point
+   failed where an operating point from the nodeset did not. Fix
+   (model/weights.sp): each point is an operating point from the nodeset,
+   and the null's gain is 10 uS in place of 1 mS; e then stays within 3 mV
+   at code 0, where the pair's curvature changes a weight by 0.05 %, and
+   every point converges (tt, ss_hot, ss_cold).
+54. **A trim operating point fell back to a transient.** At ss_cold, seed 2,
    the first operating point of the trim bench failed gmin and source
    stepping, and the transient fallback gave a span of 1021 mV. A nodeset of
    the gate line (vdd - 0.74 V) and of x (1.0 V) in held.inc, drift.sp,
-   ota.sp, biasbuf.sp and model/weights.sp lets it converge.
-54. **Start-up runs stopped with 'timestep too small'.** With the stacked
-   DAC the tailgen bench stopped during one of its two ramps at tt and
-   ss_cold, and the powerup bench at the end of a vdd ramp at ss_cold
-   (sequences 1 and 2). The stop followed the half cell's eight sub-units in
-   series (a half cell of two 144 um units ran through) and tailgen's
-   start-up kick. In the tailgen bench the reference and the 1 uA input now
-   come up with the supply, as in the powerup bench, and both benches set a
-   charge tolerance of 1e-17 C; every corner then runs through (tailgen's
-   start 22 to 47 us after the fast ramp; powerup's error 0.028 to 0.186 mV).
+   ota.sp, biasbuf.sp and model/weights.sp lets it converge; the drift
+   bench runs on the default solver, since with KLU its operating points
+   fell back on a transient at tt.
+55. **Start-up runs stopped with 'timestep too small'.** With the stacked DAC
+   and the larger tailgen, the tailgen bench stopped during one of its two
+   ramps, and the powerup, regulate_100meg and model calibration runs at the
+   end of a vdd ramp, at different corners. Two causes were seen in the
+   waveforms. tailgen's start-up node x flipped in nanoseconds when the
+   keeper overtook XS2 (0.1 to 0.5 V in 1 us at ss_cold); it now carries
+   0.2 pF. Below about 1.9 V of supply the reference amplifier's followers
+   saturate, the gate line is pulled low and x rises to vdd, and the loop
+   recovers by slewing once the supply passes 1.9 V. The calibrating
+   benches and powerup set a charge tolerance of 1e-17 C, and the tailgen
+   bench, which judges tailgen's start alone, holds the trim reference off
+   (its vref at vss); its 1 uA input comes up with the supply.
