@@ -709,8 +709,9 @@ proc design_text {name} {
         {   │           └── lead 10 pF ──┬── sensor ── vss} \
         {   └────────────────────────────┘} \
         { vthr ───────► comparator (preamp + latch) ◄── out ;  strobe ─► ; ─► cmp (vddd levels)} \
-        { ibias (1 uA) ─► bias ─► trim DAC (I_lsb), comparator, follower limit} \
-        {                 └─ tailgen (constant-gm, rppd) ─► OTA tail and stage 2} \
+        { vref, ibias (1 uA) ─► bias ─► trim DAC (I_lsb = vref / 1024 R_t), comparator,} \
+        {                       │          follower limit} \
+        {                       └─ tailgen (constant-gm, rppd) ─► OTA tail and stage 2} \
         { vdddet, vddgood ─► safe states, vdd_ok} \
         { arostat_ctrl (SV, 1.2 V cells) ─► sg13g2_buf_1 ─► 13 level shifters ─► t0..t7, th, tie,} \
         {                                                              cc_on, fol_on, strobe} \
@@ -723,7 +724,7 @@ proc design_text {name} {
         "| vdd | supply | 3.0 to 3.6 V | analog supply |" \
         "| vss | supply | 0 V | ground |" \
         "| vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters' inputs and the comparator's output |" \
-        "| vref | input | 1.000 V | reference, the sensor voltage to be held |" \
+        "| vref | input | 1.000 V | reference, the sensor voltage to be held; the trim step is vref over a resistor |" \
         "| vthr | input | about 1.74 V | comparator threshold, the follower's gate level at 100 kOhm |" \
         "| ibias | input | 1 uA | bias current into the pin, from a source at vdd |" \
         "| force | output | 1.000 V | follower source, to the sensor's top through the lead |" \

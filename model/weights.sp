@@ -101,6 +101,14 @@ foreach name $names
   alter vindex dc = $index
   op
   let e = v(inn) - v(inp)
+  let railed = abs(e) gt 0.1
+  if railed
+    alter vtarget dc = 1u
+    op
+    alter vtarget dc = 0
+    op
+    let e = v(inn) - v(inp)
+  end
   let ix = gx_v * v(errt)
   set e_{$name} = "$&e"
   set ix_{$name} = "$&ix"
@@ -126,6 +134,14 @@ foreach name $sides
   alter vth dc = $level
   op
   let e = v(inn) - v(inp)
+  let railed = abs(e) gt 0.1
+  if railed
+    alter vtarget dc = 1u
+    op
+    alter vtarget dc = 0
+    op
+    let e = v(inn) - v(inp)
+  end
   let ix = gx_v * v(errt)
   set e_{$name} = "$&e"
   set ix_{$name} = "$&ix"

@@ -665,3 +665,18 @@ named `signoff sim ...` are of signoff/arostat.toml.
    benches and powerup set a charge tolerance of 1e-17 C, and the tailgen
    bench, which judges tailgen's start alone, holds the trim reference off
    (its vref at vss); its 1 uA input comes up with the supply.
+56. **Some seeds' offsets move with temperature.** With the trim step a
+   ratio of resistors, the drift bench's planted offsets of -10 to +10 mV
+   move the held sensor voltage by 0.088 mV at most, and 1 mV planted at the
+   reference amplifier's input changes that by under 5 uV. Over the 10 seeds
+   at tt, however, samples 1, 4, 5 and 6 (raw offsets -2.7, +2.8, +2.6 and
+   +4.9 mV) drift by 0.40 to 0.52 mV from -40 to 85 C: the code found moves
+   by two to four steps (sample 4: codes 148, 146 and 145), so the raw offset
+   itself changes with temperature, while samples 3 and 8 (+0.3 and -2.8 mV)
+   do not move (sign-off run of make test). The seeds that passed before
+   this change had smaller raw offsets; note 17 had already seen about
+   0.07 mV a mV with positive raw offsets on the old reference. Runs of
+   sample 4 with the mismatch left in one block alone did not reproduce it,
+   since switching the other blocks' mismatch off changes the draws. The
+   source is not isolated; the three drift rows over seeds stand in
+   signoff/pending.
