@@ -608,8 +608,8 @@ named `signoff sim ...` are of signoff/arostat.toml.
    sub-units in series, so I_lsb = vref / (1024 R_t) by count, and no offset
    lies between the reference's gates and the DAC's. R_t is tailgen's rppd
    segments with rhigh in the same share, so the step is vref times a ratio
-   of resistors: 149.0 to 155.1 uV over the four corners on the schematic
-   (`trim --schematic`), where the compact diode gave 131 to 187 uV.
+   of resistors: 150.2 to 154.7 uV over the four corners (sign-off run of
+   make test, extracted core), where the compact diode gave 131 to 187 uV.
 50. **The reference amplifier's tail was starved.** The first amplifier was
    an NMOS pair at x's 1 V with source degeneration to lower its gm; at
    ss_cold the degeneration left the tail 36 to 51 mV of drain voltage, and
