@@ -142,10 +142,11 @@ each stdcell corner alone with a 5 % derate.
 Every row that simulates the core simulates its **extracted** layout (make
 pex); the other blocks (bias, tailgen, follower, comparator, shifters,
 transmission gates, detectors) are still schematics, and signoff's own table
-calls such a mixed run "schematic". The figures come from one run of `make
-test` on 8 cores of the circuit as committed here (`signoff run
-signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
-signoff/arostat_core.toml`, SIGNOFF PASS); the whole table of a run is signoff's own
+calls such a mixed run "schematic". The figures come from the sign-off run
+of `.ci/run` on a clean clone of commit 8f6ac3f with an empty HOME (`signoff
+run signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
+signoff/arostat_core.toml`, SIGNOFF PASS; make test in 2027 s on 8 cores);
+doc/datasheet.md gives every row from the same run. The whole table of a run is signoff's own
 build/signoff/arostat/spec/table.md, which `.ci/run` leaves. Every row missed
 or not run stands in signoff/pending with its reason. Only SIGNOFF PASS is
 signed off.
