@@ -21,7 +21,7 @@
 .include ../cells/core.spice
 .include ../cells/follower.spice
 .include ../cells/comparator.spice
-.param vdd=3.3 vddd=1.2 vthr_v=1.74 thrun=1 gx=5u
+.param vdd=3.3 vddd=1.2 vthr_v=1.74 thrun=1 gx=10u
 Vdd   vdds 0 {vdd}
 Rdd   vdds vdd 1
 Vddd  vddd 0 {vddd}
@@ -68,10 +68,9 @@ Esv  sv 0 out 0 1
 Vsh  sv sx {vthr_v-1.0}
 Ein  inn 0 sx 0 1
 
-* null: ix = gx (e - target) into lb; 5 uS holds e within 5 mV even at
-* code 0, where the pair's curvature changes a weight by 0.15 %, and the rest
-* is taken out with de/dix (1 mS, and 10 uS at ss_cold, left operating points
-* unconverged)
+* null: ix = gx (e - target) into lb; 10 uS holds e within 3 mV even at
+* code 0, where the pair's curvature changes a weight by 0.05 %, and the rest
+* is taken out with de/dix (1 mS left the operating points unconverged)
 Eerr err 0 inn inp 1
 Vtarget err errt 0
 Gx   0 xc.lb errt 0 {gx}

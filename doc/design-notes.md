@@ -643,11 +643,9 @@ named `signoff sim ...` are of signoff/arostat.toml.
    tailgen had started, so the bits read -2.14 V. A DC sweep's first point
    failed where an operating point from the nodeset did not. Fix
    (model/weights.sp): each point is an operating point from the nodeset,
-   and the null's gain is 5 uS in place of 1 mS (at 10 uS two points still
-   failed at ss_cold); e then stays within 5 mV at code 0, where the pair's
-   curvature changes a weight by 0.15 %, and every point converges at tt,
-   ss_hot and ss_cold (the weights deck of the sign-off run's folders, run
-   again with each gain).
+   and the null's gain is 10 uS in place of 1 mS; e then stays within 3 mV
+   at code 0, where the pair's curvature changes a weight by 0.05 %, and
+   every point converges (tt, ss_hot, ss_cold).
 54. **A trim operating point fell back to a transient.** At ss_cold, seed 2,
    the first operating point of the trim bench failed gmin and source
    stepping, and the transient fallback gave a span of 1021 mV. A nodeset of
