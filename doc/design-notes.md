@@ -644,8 +644,12 @@ named `signoff sim ...` are of signoff/arostat.toml.
    failed where an operating point from the nodeset did not. Fix
    (model/weights.sp): each point is an operating point from the nodeset,
    and the null's gain is 10 uS in place of 1 mS; e then stays within 3 mV
-   at code 0, where the pair's curvature changes a weight by 0.05 %, and
-   every point converges (tt, ss_hot, ss_cold).
+   at code 0, where the pair's curvature changes a weight by 0.05 %. Every
+   point then converges at tt and ss_hot, but two (bit 5 and the half cell's
+   search side) still fail at ss_cold (signoff/pending). At 5 uS every point
+   converged at all three corners in a clean-clone run of .ci/run (agreement
+   0.0008 to 0.0028 mV); signoff's unit guard then reads agree_mv as
+   missing its prefix and needs as_printed, which is not landed yet.
 54. **A trim operating point fell back to a transient.** At ss_cold, seed 2,
    the first operating point of the trim bench failed gmin and source
    stepping, and the transient fallback gave a span of 1021 mV. A nodeset of
