@@ -37,6 +37,8 @@ XRTH rt   vss  vss rhigh w=0.5u l=215.6u
 * NMOS pair's tail keeps its headroom at 1 V; its offset only moves x, 0.1 %
 * of I_lsb a millivolt. 20 bias units (2 uA) slew the line's 220 pF in about
 * 80 us at power-up; the long pair sets the loop's crossover near 20 kHz.
+* 200 nA a follower: its pole on the pair's gate sits near 4 MHz, far above
+* the loop's crossover; own wells keep the followers free of body effect
 XIA  fa   vbp  vdd   vdd sg13_hv_pmos w=2u l=4u m=2 as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 XFA  vss  vref fa    fa  sg13_hv_pmos w=4u l=4u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6
 XIB  fb   vbp  vdd   vdd sg13_hv_pmos w=2u l=4u m=2 as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
