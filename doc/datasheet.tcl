@@ -656,6 +656,20 @@ proc main {argv} {
     set plots {}
     set ::context [dict create run $run sweep $sweep out $out work $work run_short $run_short root $root]
 
+    set ::settle [settle_runs $run]
+    set held [held_drift $run]
+    set ::held_words "the OTA's own offset can still move after calibration (bench drift at tt: not run in this run)"
+    if {[llength $held]} {
+        lassign $held worst count
+        set ::held_words "the OTA's own offset can still move after calibration, by up to [format %.2f $worst] mV over $count [expr {$count == 1 ? "seed" : "seeds"}] between -40 and 85 C (bench drift at tt; $run_short"
+        foreach row {drift_cold drift_hot drift_up drift_down} {
+            if {[pending_reason $pending $row] ne ""} {
+                append ::held_words "; unmet, in signoff/pending"
+                break
+            }
+        }
+        append ::held_words ")"
+    }
     design_text lines
     conditions_text lines $corners
     electrical_text lines $specs $values $statuses $pending $run $run_name
@@ -687,7 +701,7 @@ proc design_text {name} {
         "An OTA compares the sensor's top node, returned on its own sense line, with the reference and drives an NMOS source follower into the sensor." \
         "The OTA's own offset is trimmed at every power-up, and the main figure is the sensor-voltage error after that calibration, 0.5 mV at most." \
         "" \
-        "The OTA is a two-stage Miller amplifier with a PMOS input pair in weak inversion, whose tail comes from a constant-gm bias, so the correction found at one temperature still holds at another." \
+        "The OTA is a two-stage Miller amplifier with a PMOS input pair in weak inversion, whose tail comes from a constant-gm bias; the trim step, vref over a ratio of resistors, is flat in temperature, but $::held_words." \
         "The loop crosses over at a few kilohertz, well below the follower's pole at 100 nA and 10 pF of lead, and the follower carries a current limit near 2.5 mA for a shorted sensor." \
         "" \
         "An 8-bit binary-weighted current DAC with a half cell steers its current between the two sides of the first stage's load, so the trim spans more than 15 mV each way of the input offset." \
@@ -754,7 +768,7 @@ proc design_text {name} {
         "| cc_on | output | compensation connected |" \
         "| fol_on | output | follower enabled |" \
         "| strobe | output | comparator evaluates |" \
-        "| done | output | calibrated, loop running |" \
+        "| done | output | code held and loop closed, not the sensor settled: [settle_words $::settle] |" \
         ""
 }
 
@@ -956,7 +970,7 @@ proc timing_text {name run values} {
         "| settle | OTA open loop with its inputs tied, follower gate held low | $settle |" \
         "| search | per bit, MSB first: trial bit set, W = $width clocks of settling, one clock of strobe; the bit is kept when cmp is 1 | 8 x (W + 1) = $search |" \
         "| restore | th to its run side, then tie 0, cc_on 1 and fol_on 1, one clock apart | 4 |" \
-        "| run | done 1, code held | until en or vdd_ok falls |" \
+        "| run | done 1, code held, loop closed; the sensor then settles: [settle_words $::settle] | until en or vdd_ok falls |" \
         "" \
         "Done rises $done clocks after the start ([expr {$done * 10}] us at 100 kHz), against the limit of 100 clocks (1 ms)." \
         "With ovr high the search is skipped, ovr_code is held with th on its run side, and done rises after 4 clocks." \
@@ -967,11 +981,22 @@ proc timing_text {name run values} {
         set figures [run_figures $folder]
         set label $corner
         if {$sample ne ""} {append label ", sample $sample"}
-        lappend rows "| $label | [number_text [figure_get $figures cal_us $folder]] | [number_text [figure_get $figures code $folder]] |"
+        set wait "-"
+        foreach settled $::settle {
+            if {[lindex $settled 0] eq $label} {
+                lassign $settled - seconds - why
+                if {$seconds eq ""} {
+                    set wait $why
+                } else {
+                    set wait [format %.2f [expr {$seconds * 1e3}]]
+                }
+            }
+        }
+        lappend rows "| $label | [number_text [figure_get $figures cal_us $folder]] | [number_text [figure_get $figures code $folder]] | $wait |"
     }
     if {[llength $rows]} {
-        lappend lines "Enable to done in the whole regulator with its controller (bench regulate, [dict get $::context run_short]; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the $done):" "" \
-            "| run | cal_us (us) | code |" "|---|---|---|" {*}$rows ""
+        lappend lines "Enable to done, and done to the sensor within 0.5 mV of vref, in the whole regulator with its controller (bench regulate, [dict get $::context run_short]; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the $done; the wait is read from each run's regulate_wave.txt, 1 us steps, until the sensor stays within 0.5 mV to the end of the 1 kOhm step):" "" \
+            "| run | cal_us (us) | code | done to within 0.5 mV (ms) |" "|---|---|---|---|" {*}$rows ""
     } else {
         lappend lines "Enable to done on transistors (bench regulate): not run in this run." ""
     }
@@ -1113,6 +1138,139 @@ proc regulate_wave {run} {
         return [list "" "the run of bench regulate at tt wrote no regulate_wave.txt"]
     }
     return [list [wave_read $folder/regulate_wave.txt {wave_time sensor ota_out code done en rsens}] ""]
+}
+
+# The wait after done: from done's rise until the sensor voltage stays within
+# tolerance of vref (1.000 V, as the bench sets it) to the end of the sensor
+# step that holds at done, on a regulate waveform's rows. Returns {wait rsens
+# why}: wait in seconds, the sensor resistance of that step, and where there is
+# no wait, why. A waveform whose en never rises fails.
+proc settle_after_done {rows path {vref 1.0} {tolerance 0.5e-3}} {
+    set high 0.0
+    foreach row $rows {
+        if {[lindex $row 5] > $high} {set high [lindex $row 5]}
+    }
+    if {$high <= 0} {
+        fail "$path: en never rises"
+    }
+    set count [llength $rows]
+    set first -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $rows $i 4] > $high / 2} {
+            set first $i
+            break
+        }
+    }
+    if {$first < 0} {
+        return [list "" "" "done did not rise"]
+    }
+    set done_time [lindex $rows $first 0]
+    set rsens [lindex $rows $first 6]
+    set last $first
+    for {set i $first} {$i < $count && abs([lindex $rows $i 6] - $rsens) <= 1e-6 * abs($rsens)} {incr i} {
+        set last $i
+    }
+    set inside ""
+    for {set i $last} {$i >= $first && abs([lindex $rows $i 1] - $vref) <= $tolerance} {incr i -1} {
+        set inside $i
+    }
+    if {$inside eq ""} {
+        set left [expr {([lindex $rows $last 0] - $done_time) * 1e3}]
+        return [list "" $rsens "not within [expr {$tolerance * 1e3}] mV of vref at the end of the [ohms_text $rsens] step, [format %.2f $left] ms after done"]
+    }
+    return [list [expr {[lindex $rows $inside 0] - $done_time}] $rsens ""]
+}
+
+# the wait after done in every regulate run: {label wait rsens why ...}
+proc settle_runs {run} {
+    set found {}
+    foreach entry [run_folders $run regulate] {
+        lassign $entry folder corner at sample
+        set label $corner
+        if {$sample ne ""} {append label ", sample $sample"}
+        if {![file exists $folder/regulate_wave.txt]} {
+            lappend found [list $label "" "" "no regulate_wave.txt"]
+            continue
+        }
+        set rows [wave_read $folder/regulate_wave.txt {wave_time sensor ota_out code done en rsens}]
+        lappend found [list $label {*}[settle_after_done $rows $folder/regulate_wave.txt]]
+    }
+    return $found
+}
+
+# the worst of settle_runs' entries: a run whose sensor never came within the
+# band is worse than any wait; {} where no run gave either
+proc settle_worst {entries} {
+    set worst {}
+    foreach entry $entries {
+        lassign $entry label wait rsens why
+        if {$wait eq "" && ![string match "not within*" $why]} {continue}
+        if {$worst eq ""} {
+            set worst $entry
+            continue
+        }
+        set held [lindex $worst 1]
+        if {$wait eq "" && $held ne ""} {
+            set worst $entry
+        } elseif {$wait ne "" && $held ne "" && $wait > $held} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# the sentence on the wait after done, for the pin table and the calibration
+# section
+proc settle_words {entries} {
+    set worst [settle_worst $entries]
+    if {$worst eq ""} {
+        return "the time from done until the sensor is within 0.5 mV of vref was not measured in this run (no regulate waveform)"
+    }
+    set labels {}
+    set others {}
+    foreach entry $entries {
+        if {[lindex $entry 1] ne "" || [string match "not within*" [lindex $entry 3]]} {
+            lappend labels [lindex $entry 0]
+        } else {
+            lappend others "[lindex $entry 0]: [lindex $entry 3]"
+        }
+    }
+    set over [expr {[llength $labels] == 1 ? "the one regulate run, at [lindex $labels 0]" : "the worst of [llength $labels] regulate runs, at [lindex $worst 0]"}]
+    if {[llength $others]} {
+        append over "; not measured at [join $others {, }]"
+    }
+    lassign $worst label wait rsens why
+    if {$wait eq ""} {
+        return "the sensor was $why ($over; [dict get $::context run_short])"
+    }
+    return "the sensor voltage comes within 0.5 mV of vref up to [format %.2f [expr {$wait * 1e3}]] ms after done ([ohms_text $rsens] with 10 pF of lead, bench regulate, $over; [dict get $::context run_short])"
+}
+
+# The held code's drift over the seeds of bench drift at tt with nothing
+# planted: {worst count}, the greatest magnitude of its four figures (mV) and
+# the seeds that gave them, or {} where the run holds none
+proc held_drift {run} {
+    set worst ""
+    set count 0
+    foreach entry [run_folders $run drift] {
+        lassign $entry folder corner at sample
+        if {$corner ne "tt" || $at ne "" || $sample eq ""} {continue}
+        set figures [run_figures $folder]
+        set seen 0
+        foreach name {drift_cold_mv drift_hot_mv drift_up_mv drift_down_mv} {
+            set value [figure_get $figures $name $folder]
+            if {$value eq ""} {continue}
+            set seen 1
+            if {$worst eq "" || abs($value) > $worst} {
+                set worst [expr {abs($value)}]
+            }
+        }
+        incr count $seen
+    }
+    if {$worst eq ""} {
+        return {}
+    }
+    return [list $worst $count]
 }
 
 proc plot_calibration {run sweep corners} {

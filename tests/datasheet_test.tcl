@@ -108,6 +108,54 @@ check report_items [expr {[dict get $items quiescent] eq "1 of 1 runs gave no va
 fails datasheet_bad_loop_gain {wave_read $cases/datasheet_bad_loop_gain.txt {frequency loop_gain_db loop_phase_deg}} "*columns*"
 check rtl_timing [expr {[rtl_timing rtl/arostat_ctrl.sv] eq {8 2}}] [rtl_timing rtl/arostat_ctrl.sv]
 
+# the wait after done: done crosses half of en's level at 1.005 ms; the sensor
+# enters the band from below at 1.2 ms, leaves it above at 1.5 ms and stays in
+# it from 1.72 ms to the end of the 1 kOhm step (the 10 kOhm step after it
+# starts outside the band)
+set columns {wave_time sensor ota_out code done en rsens}
+lassign [settle_after_done [wave_read $cases/datasheet_settle_wave.txt $columns] test] wait rsens why
+check settle_wait [expr {[near $wait 0.715e-3] && [near $rsens 1000] && $why eq ""}] "$wait $rsens $why"
+lassign [settle_after_done [wave_read $cases/datasheet_settle_never.txt $columns] test] wait rsens why
+check settle_never [expr {$wait eq "" && [string match "not within 0.5 mV of vref at the end of the 1 kOhm step, * ms after done" $why]}] "$wait $why"
+lassign [settle_after_done [wave_read $cases/datasheet_settle_no_done.txt $columns] test] wait rsens why
+check settle_no_done [expr {$wait eq "" && $why eq "done did not rise"}] "$wait $why"
+fails settle_no_en {settle_after_done [wave_read $cases/datasheet_settle_no_en.txt $columns] test} "*en never rises*"
+fails settle_garbled {wave_read $cases/datasheet_bad_regulate_wave.txt $columns} "*no number*"
+# the worst of several runs, in both orders; a run never within the band is
+# worse than any wait, and a run without a waveform is left out
+set short {tt 0.71e-3 1000.0 ""}
+set long {ss_cold 1.04e-3 1000.0 ""}
+set never {ff_hot "" 1000.0 "not within 0.5 mV of vref at the end of the 1 kOhm step, 1.50 ms after done"}
+set none {ss_hot "" "" "no regulate_wave.txt"}
+check settle_worst_order [expr {[lindex [settle_worst [list $short $long]] 0] eq "ss_cold"}]
+check settle_worst_reversed [expr {[lindex [settle_worst [list $long $short]] 0] eq "ss_cold"}]
+check settle_worst_never [expr {[lindex [settle_worst [list $never $long $none]] 0] eq "ff_hot"
+    && [lindex [settle_worst [list $none $long $never]] 0] eq "ff_hot"}]
+check settle_worst_none [expr {[settle_worst [list $none]] eq {}}]
+
+# the held code's drift over seeds at tt: the greatest magnitude of the four
+# figures, in either seed's order; the nominal run and planted runs are left out
+proc drift_run {base figures} {
+    foreach {folder values} $figures {
+        file mkdir $base/spec/drift/$folder
+        set channel [open $base/spec/drift/$folder/run.log w]
+        foreach name {drift_cold_mv drift_hot_mv drift_up_mv drift_down_mv} value $values {
+            puts $channel "$name = $value"
+        }
+        close $channel
+    }
+}
+set ::corner_names {tt ss_hot}
+set small {0.05 0.02 0.04 0.03}
+set large {0.10 -0.30 0.20 0.15}
+drift_run $out_dir/drift_a [list tt_sample_1 $large tt_sample_2 $small tt {0.8 0.8 0.8 0.8} tt_vos_plant_0.01 {0.9 0.9 0.9 0.9}]
+drift_run $out_dir/drift_b [list tt_sample_1 $small tt_sample_2 $large ss_hot_sample_1 {0.7 0.7 0.7 0.7}]
+set held_a [held_drift $out_dir/drift_a]
+set held_b [held_drift $out_dir/drift_b]
+check held_drift_order [expr {[near [lindex $held_a 0] 0.30] && [lindex $held_a 1] == 2}] $held_a
+check held_drift_reversed [expr {[near [lindex $held_b 0] 0.30] && [lindex $held_b 1] == 2}] $held_b
+check held_drift_none [expr {[held_drift $cases/datasheet_run] eq {}}]
+
 # the generator on a copy of the run and sweep under tests/cases; a part
 # missing must print "not run", a garbled or missing file must fail and write
 # nothing
@@ -136,6 +184,19 @@ check whole_sweep [string match "*Worst inside the span: 88.4 uV at tt. Offsets 
 check whole_cal [string match "*| tt | 805 | 127 |*" $sheet]
 check whole_not_measured [string match "*| quiescent | * | not measured | regulate | extracted core |*" $sheet]
 check whole_sim [string match "*signoff sim runs of commit * (a partial run: it has no report.json)*" $sheet]
+check whole_done_pin [string match "*| done | output | code held and loop closed, not the sensor settled: the sensor was not within 0.5 mV of vref at the end of the 1 kOhm step, * ms after done (the one regulate run, at tt; not measured at ss_hot: no regulate_wave.txt;*" $sheet]
+check whole_done_table [string match "*| ss_hot | 805 | 130 | no regulate_wave.txt |*| tt | 805 | 127 | not within 0.5 mV of vref*" $sheet]
+check whole_held [string match "*flat in temperature, but the OTA's own offset can still move after calibration (bench drift at tt: not run in this run).*" $sheet]
+
+# a run with its waveform and drift seeds: the wait and the drift in the text
+lassign [generate settled {
+    file copy -force $cases/datasheet_settle_wave.txt $base/run/spec/regulate/tt/regulate_wave.txt
+    drift_run $base/run [list tt_sample_1 $::large tt_sample_2 $::small]
+}] status message base
+set sheet [text_of $base/out/datasheet.md]
+check settled_pin [expr {$status == 0 && [string match "*| done | output | * up to 0.71 ms after done (1 kOhm with 10 pF of lead, bench regulate, the one regulate run, at tt; not measured at ss_hot: no regulate_wave.txt;*" $sheet]}] $message
+check settled_table [string match "*| tt | 805 | 127 | 0.71 |*" $sheet]
+check settled_held [string match "*but the OTA's own offset can still move after calibration, by up to 0.30 mV over 2 seeds between -40 and 85 C (bench drift at tt;*" $sheet]
 
 lassign [generate report {file copy $cases/datasheet_report.json $base/run/report.json}] status message base
 set sheet [text_of $base/out/datasheet.md]
@@ -186,6 +247,7 @@ foreach bad [lsort [glob $cases/datasheet_bad_*]] {
         *_run {set target run/spec/regulate/tt/run.log}
         *_sweep_* {set target sweep/spec/calsweep/tt/sweep.txt}
         *_loop_gain {set target run/spec/loop/tt_rsens_1000.0/loop_gain.txt}
+        *_regulate_wave {set target run/spec/regulate/ss_hot/regulate_wave.txt}
         default {set target ""}
     }
     if {$target eq ""} {

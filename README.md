@@ -11,8 +11,9 @@ comparator; the main figure is the sensor-voltage error after calibration,
 Every analog block is a hand-written SPICE cell on sg13_hv transistors; the
 controller runs in ngspice's d_cosim through Verilator. The OTA's tail comes
 from a constant-gm bias and the trim step is a ratio of resistors times the
-1.000 V reference, so the trim correction found at power-up holds when the
-chip warms or cools, whatever the size of the offset it corrects. The core (the OTA with its trim DAC) is drawn in
+1.000 V reference, flat in temperature; the OTA's own offset can still move
+after calibration, by up to 0.52 mV over 10 seeds from -40 to 85 C (drift at
+tt, extracted core, the sign-off run under Results; pending). The core (the OTA with its trim DAC) is drawn in
 Magic Tcl, and every bench simulates its extraction; the design is closed at
 the four corners and over mismatch on it. A real-number model, driven by the
 controller's RTL and fed from block simulations at each corner, carries the
@@ -143,9 +144,9 @@ Every row that simulates the core simulates its **extracted** layout (make
 pex); the other blocks (bias, tailgen, follower, comparator, shifters,
 transmission gates, detectors) are still schematics, and signoff's own table
 calls such a mixed run "schematic". The figures come from the sign-off run
-of `.ci/run` on a clean clone of commit 8f6ac3f with an empty HOME (`signoff
+of `.ci/run` on a clean clone of commit fde39fa with an empty HOME (`signoff
 run signoff/arostat.toml`, SIGNOFF OPEN, and `signoff run
-signoff/arostat_core.toml`, SIGNOFF PASS; make test in 2027 s on 8 cores);
+signoff/arostat_core.toml`, SIGNOFF PASS; make test in 2621 s on 8 cores);
 doc/datasheet.md gives every row from the same run. The whole table of a run is signoff's own
 build/signoff/arostat/spec/table.md, which `.ci/run` leaves. Every row missed
 or not run stands in signoff/pending with its reason. Only SIGNOFF PASS is

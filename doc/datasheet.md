@@ -5,7 +5,7 @@ Arostat holds 1.000 V across a metal-oxide gas sensor of 1 kOhm to 10 MOhm, whos
 An OTA compares the sensor's top node, returned on its own sense line, with the reference and drives an NMOS source follower into the sensor.
 The OTA's own offset is trimmed at every power-up, and the main figure is the sensor-voltage error after that calibration, 0.5 mV at most.
 
-The OTA is a two-stage Miller amplifier with a PMOS input pair in weak inversion, whose tail comes from a constant-gm bias, so the correction found at one temperature still holds at another.
+The OTA is a two-stage Miller amplifier with a PMOS input pair in weak inversion, whose tail comes from a constant-gm bias; the trim step, vref over a ratio of resistors, is flat in temperature, but the OTA's own offset can still move after calibration, by up to 0.52 mV over 10 seeds between -40 and 85 C (bench drift at tt; signoff run, commit fde39fa; unmet, in signoff/pending).
 The loop crosses over at a few kilohertz, well below the follower's pole at 100 nA and 10 pF of lead, and the follower carries a current limit near 2.5 mA for a shorted sensor.
 
 An 8-bit binary-weighted current DAC with a half cell steers its current between the two sides of the first stage's load, so the trim spans more than 15 mV each way of the input offset.
@@ -78,7 +78,7 @@ The controller `arostat_ctrl` (rtl/arostat_ctrl.sv, 1.2 V standard cells):
 | cc_on | output | compensation connected |
 | fol_on | output | follower enabled |
 | strobe | output | comparator evaluates |
-| done | output | calibrated, loop running |
+| done | output | code held and loop closed, not the sensor settled: the sensor voltage comes within 0.5 mV of vref up to 1.04 ms after done (1 kOhm with 10 pF of lead, bench regulate, the worst of 14 regulate runs, at ss_cold; signoff run, commit fde39fa) |
 
 ## Operating conditions
 
@@ -104,7 +104,7 @@ The transistor figures below are simulated at these corners of the kit's models,
 
 ## Electrical characteristics
 
-The figures come from the signoff run of commit 8f6ac3f (signoff/arostat.toml, verdict SIGNOFF OPEN, in build/signoff/arostat).
+The figures come from the signoff run of commit fde39fa (signoff/arostat.toml, verdict SIGNOFF OPEN, in build/signoff/arostat).
 Min and max are taken over every corner and mismatch seed that the row names, typ is the typical corner (tt, 3.3 V, 27 C) without mismatch.
 Transistor benches simulate the core (the OTA with its trim DAC) from its extracted layout and every other block from its schematic.
 Sensor-voltage noise is an estimate from .noise, since the devices are silent in a transient.
@@ -256,7 +256,7 @@ Rows that the run did not measure, with signoff's reason:
 
 Rows pending in signoff/pending, with the reasons given there:
 
-- model_agreement: not run at ss_cold: two of the weights deck's nulled operating points (bit 5 and the half cell's search side) fail gmin and source stepping, and ngspice's transient fallback lands on the servos' railed solution, so the model's parameters there are garbage (17,753 mV); met at tt and ss_hot (0.0067 and 0.0057 mV)
+- model_agreement: not run at ss_cold: two of the weights deck's nulled operating points (bit 5 and the half cell's search side) fail gmin and source stepping, and ngspice's transient fallback lands on the servos' railed solution, so the model's parameters there are garbage (17,753 mV); met at tt and ss_hot (0.0067 and 0.0057 mV). A null of 5 uS converged at every point at all three corners in one clean-clone run (agreement 0.0008 to 0.0028 mV, sweep worst 75.7 to 77.0 uV), where signoff's unit guard then asks for as_printed on agree_mv; that change is not landed
 - short_current: unmet, 21.8 to 26.1 mA at tt, ss_hot and ff_hot (ss_cold not run, see short_current_held) for about 0.2 us at the onset of a 1 Ohm short with a 100 ns edge (limit 5 mA; 1 kOhm; sign-off run on a clean clone, extracted core): the limit's loop needs its MIM filter for stability, and the filter sets its delay; once the limit holds, the follower carries 2.0 to 4.2 mA (row short_current_held). Three attempts recorded (doc/design-notes.md note 26): a ballast alone, a ballast with a gate capacitor and a zero, and a ballast with two one-way kicks, which met the short rows (3.9 to 4.4 mA) but left the operating points of the ota and drift benches unconverged and was set aside
 - short_current_held: not run at ss_cold: the short bench stops with 'timestep too small' at the short's onset (2.5 ms) on the extracted core with the stacked DAC and the new trim reference (also with the old tailgen, with rshunt 1e11, or a 0.5 us step); met at tt, ss_hot and ff_hot
 - short_ripple: not run at ss_cold, as short_current_held
@@ -279,29 +279,29 @@ Clocks below are of the 100 kHz clock, counted from that edge.
 | settle | OTA open loop with its inputs tied, follower gate held low | 2 |
 | search | per bit, MSB first: trial bit set, W = 8 clocks of settling, one clock of strobe; the bit is kept when cmp is 1 | 8 x (W + 1) = 72 |
 | restore | th to its run side, then tie 0, cc_on 1 and fol_on 1, one clock apart | 4 |
-| run | done 1, code held | until en or vdd_ok falls |
+| run | done 1, code held, loop closed; the sensor then settles: the sensor voltage comes within 0.5 mV of vref up to 1.04 ms after done (1 kOhm with 10 pF of lead, bench regulate, the worst of 14 regulate runs, at ss_cold; signoff run, commit fde39fa) | until en or vdd_ok falls |
 
 Done rises 78 clocks after the start (780 us at 100 kHz), against the limit of 100 clocks (1 ms).
 With ovr high the search is skipped, ovr_code is held with th on its run side, and done rises after 4 clocks.
 
-Enable to done in the whole regulator with its controller (bench regulate, signoff run, commit 8f6ac3f; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the 78):
+Enable to done, and done to the sensor within 0.5 mV of vref, in the whole regulator with its controller (bench regulate, signoff run, commit fde39fa; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the 78; the wait is read from each run's regulate_wave.txt, 1 us steps, until the sensor stays within 0.5 mV to the end of the 1 kOhm step):
 
-| run | cal_us (us) | code |
-|---|---|---|
-| ff_hot | 805 | 127 |
-| ss_cold | 805 | 127 |
-| ss_hot | 805 | 127 |
-| tt | 805 | 127 |
-| tt, sample 1 | 805 | 122 |
-| tt, sample 2 | 805 | 96 |
-| tt, sample 3 | 805 | 123 |
-| tt, sample 4 | 805 | 107 |
-| tt, sample 5 | 805 | 116 |
-| tt, sample 6 | 805 | 119 |
-| tt, sample 7 | 805 | 130 |
-| tt, sample 8 | 805 | 133 |
-| tt, sample 9 | 805 | 100 |
-| tt, sample 10 | 805 | 127 |
+| run | cal_us (us) | code | done to within 0.5 mV (ms) |
+|---|---|---|---|
+| ff_hot | 805 | 127 | 0.60 |
+| ss_cold | 805 | 127 | 1.04 |
+| ss_hot | 805 | 127 | 0.88 |
+| tt | 805 | 127 | 0.71 |
+| tt, sample 1 | 805 | 122 | 0.70 |
+| tt, sample 2 | 805 | 96 | 0.72 |
+| tt, sample 3 | 805 | 123 | 0.73 |
+| tt, sample 4 | 805 | 107 | 0.73 |
+| tt, sample 5 | 805 | 116 | 0.72 |
+| tt, sample 6 | 805 | 119 | 0.70 |
+| tt, sample 7 | 805 | 130 | 0.70 |
+| tt, sample 8 | 805 | 133 | 0.72 |
+| tt, sample 9 | 805 | 100 | 0.70 |
+| tt, sample 10 | 805 | 127 | 0.75 |
 
 ## Typical curves
 
@@ -309,37 +309,37 @@ Enable to done in the whole regulator with its controller (bench regulate, signo
 
 ![Settled error against sensor resistance](settled_error.png)
 
-Settled |Vsens - Vref| after calibration at each sensor step, one curve per corner (bench regulate; 100 MOhm from bench regulate_100meg at tt; signoff run, commit 8f6ac3f; transistors, the core extracted and the other blocks schematic).
+Settled |Vsens - Vref| after calibration at each sensor step, one curve per corner (bench regulate; 100 MOhm from bench regulate_100meg at tt; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic).
 
 ### Loop gain and phase at tt
 
 ![Loop gain and phase at tt](loop_gain.png)
 
-Loop gain T = -v(top)/v(sense), broken at the sense pin with the code held at 128, at tt (bench loop; signoff run, commit 8f6ac3f; transistors, the core extracted and the other blocks schematic). The phase margin is 180 degrees plus the phase where the gain crosses 0 dB.
+Loop gain T = -v(top)/v(sense), broken at the sense pin with the code held at 128, at tt (bench loop; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic). The phase margin is 180 degrees plus the phase where the gain crosses 0 dB.
 
 ### Calibration at tt
 
 ![Calibration at tt](calibration.png)
 
-Power-up calibration in the whole regulator with its controller at tt, 1 kOhm: en rises at 200 us, the OTA output (clamped near vthr) answers each trial code, the code settles bit by bit, and done rises when the loop closes (bench regulate, waveform interpolated onto 1 us steps; signoff run, commit 8f6ac3f; transistors, the core extracted and the other blocks schematic).
+Power-up calibration in the whole regulator with its controller at tt, 1 kOhm: en rises at 200 us, the OTA output (clamped near vthr) answers each trial code, the code settles bit by bit, and done rises when the loop closes (bench regulate, waveform interpolated onto 1 us steps; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic).
 
 ### Offset before and after trim
 
 ![Offset before and after trim](offset_trim.png)
 
-Input offset at code 128 (signed, top, mV) and left after calibration (magnitude, bottom, uV, limit 150 uV) for each mismatch seed at ss_cold and tt (bench offset at 100 kOhm; signoff run, commit 8f6ac3f; transistors, the core extracted and the other blocks schematic).
+Input offset at code 128 (signed, top, mV) and left after calibration (magnitude, bottom, uV, limit 150 uV) for each mismatch seed at ss_cold and tt (bench offset at 100 kOhm; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic).
 
 ### Sensor step response at tt
 
 ![Sensor step response at tt](load_step.png)
 
-Vsens - 1 V when the sensor steps from 100 kOhm to 1 MOhm, 4.5 ms into the run at tt: the current falls from 10 uA to 1 uA and the loop returns the sensor voltage to its settled error (bench regulate, waveform interpolated onto 1 us steps; signoff run, commit 8f6ac3f; transistors, the core extracted and the other blocks schematic).
+Vsens - 1 V when the sensor steps from 100 kOhm to 1 MOhm, 4.5 ms into the run at tt: the current falls from 10 uA to 1 uA and the loop returns the sensor voltage to its settled error (bench regulate, waveform interpolated onto 1 us steps; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic).
 
 ### Held code against temperature
 
 ![Held code against temperature](drift.png)
 
-Change of the sensor voltage (magnitude) when the code found at 27 C is held at -40 C and at 85 C, one line per mismatch seed, against the drift budget of 0.25 mV (bench drift at tt, 100 kOhm; signoff run, commit 8f6ac3f; transistors, the core extracted and the other blocks schematic).
+Change of the sensor voltage (magnitude) when the code found at 27 C is held at -40 C and at 85 C, one line per mismatch seed, against the drift budget of 0.25 mV (bench drift at tt, 100 kOhm; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic).
 
 ### Model calibration sweep
 
