@@ -110,11 +110,11 @@ check rtl_timing [expr {[rtl_timing rtl/arostat_ctrl.sv] eq {8 2}}] [rtl_timing 
 
 # the wait after done: done crosses half of en's level at 1.005 ms; the sensor
 # enters the band from below at 1.2 ms, leaves it above at 1.5 ms and stays in
-# it from 1.72 ms to the end of the 1 kOhm step (the 10 kOhm step after it
+# it from 1.705 ms to the end of the 1 kOhm step (the 10 kOhm step after it
 # starts outside the band)
 set columns {wave_time sensor ota_out code done en rsens}
 lassign [settle_after_done [wave_read $cases/datasheet_settle_wave.txt $columns] test] wait rsens why
-check settle_wait [expr {[near $wait 0.715e-3] && [near $rsens 1000] && $why eq ""}] "$wait $rsens $why"
+check settle_wait [expr {[near $wait 0.700e-3] && [near $rsens 1000] && $why eq ""}] "$wait $rsens $why"
 lassign [settle_after_done [wave_read $cases/datasheet_settle_never.txt $columns] test] wait rsens why
 check settle_never [expr {$wait eq "" && [string match "not within 0.5 mV of vref at the end of the 1 kOhm step, * ms after done" $why]}] "$wait $why"
 lassign [settle_after_done [wave_read $cases/datasheet_settle_no_done.txt $columns] test] wait rsens why
@@ -194,8 +194,8 @@ lassign [generate settled {
     drift_run $base/run [list tt_sample_1 $::large tt_sample_2 $::small]
 }] status message base
 set sheet [text_of $base/out/datasheet.md]
-check settled_pin [expr {$status == 0 && [string match "*| done | output | * up to 0.71 ms after done (1 kOhm with 10 pF of lead, bench regulate, the one regulate run, at tt; not measured at ss_hot: no regulate_wave.txt;*" $sheet]}] $message
-check settled_table [string match "*| tt | 805 | 127 | 0.71 |*" $sheet]
+check settled_pin [expr {$status == 0 && [string match "*| done | output | * up to 0.70 ms after done (1 kOhm with 10 pF of lead, bench regulate, the one regulate run, at tt; not measured at ss_hot: no regulate_wave.txt;*" $sheet]}] $message
+check settled_table [string match "*| tt | 805 | 127 | 0.70 |*" $sheet]
 check settled_held [string match "*but the OTA's own offset can still move after calibration, by up to 0.30 mV over 2 seeds between -40 and 85 C (bench drift at tt;*" $sheet]
 
 lassign [generate report {file copy $cases/datasheet_report.json $base/run/report.json}] status message base
