@@ -995,7 +995,7 @@ proc timing_text {name run values} {
         lappend rows "| $label | [number_text [figure_get $figures cal_us $folder]] | [number_text [figure_get $figures code $folder]] | $wait |"
     }
     if {[llength $rows]} {
-        lappend lines "Enable to done, and done to the sensor within 0.5 mV of vref, in the whole regulator with its controller (bench regulate, [dict get $::context run_short]; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the $done; the wait is read from each run's regulate_wave.txt, 1 us steps, until the sensor stays within 0.5 mV to the end of the 1 kOhm step):" "" \
+        lappend lines "Enable to done, and done to the sensor within 0.5 mV of vref, in the whole regulator with its controller (bench regulate, [dict get $::context run_short]; [source_words $run regulate]; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the $done; the wait is read from each run's regulate_wave.txt, 1 us steps, until the sensor stays within 0.5 mV to the end of the 1 kOhm step):" "" \
             "| run | cal_us (us) | code | done to within 0.5 mV (ms) |" "|---|---|---|---|" {*}$rows ""
     } else {
         lappend lines "Enable to done on transistors (bench regulate): not run in this run." ""
@@ -1241,9 +1241,9 @@ proc settle_words {entries} {
     }
     lassign $worst label wait rsens why
     if {$wait eq ""} {
-        return "the sensor was $why ($over; [dict get $::context run_short])"
+        return "the sensor was $why ($over; [dict get $::context run_short]; [source_words [dict get $::context run] regulate])"
     }
-    return "the sensor voltage comes within 0.5 mV of vref up to [format %.2f [expr {$wait * 1e3}]] ms after done ([ohms_text $rsens] with 10 pF of lead, bench regulate, $over; [dict get $::context run_short])"
+    return "the sensor voltage comes within 0.5 mV of vref up to [format %.2f [expr {$wait * 1e3}]] ms after done ([ohms_text $rsens] with 10 pF of lead, bench regulate, $over; [dict get $::context run_short]; [source_words [dict get $::context run] regulate])"
 }
 
 # The held code's drift over the seeds of bench drift at tt with nothing

@@ -194,7 +194,7 @@ lassign [generate settled {
     drift_run $base/run [list tt_sample_1 $::large tt_sample_2 $::small]
 }] status message base
 set sheet [text_of $base/out/datasheet.md]
-check settled_pin [expr {$status == 0 && [string match "*| done | output | * up to 0.70 ms after done (1 kOhm with 10 pF of lead, bench regulate, the one regulate run, at tt; not measured at ss_hot: no regulate_wave.txt;*" $sheet]}] $message
+check settled_pin [expr {$status == 0 && [string match "*| done | output | * up to 0.70 ms after done (1 kOhm with 10 pF of lead, bench regulate, the one regulate run, at tt; not measured at ss_hot: no regulate_wave.txt; * commit *; transistors, the core extracted and the other blocks schematic) |*" $sheet]}] $message
 check settled_table [string match "*| tt | 805 | 127 | 0.70 |*" $sheet]
 check settled_held [string match "*but the OTA's own offset can still move after calibration, by up to 0.30 mV over 2 seeds between -40 and 85 C (bench drift at tt;*" $sheet]
 
