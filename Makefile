@@ -171,9 +171,11 @@ flow:
 # default RUN has no report.json, the whole run is made first (about 25
 # minutes); where the default SWEEP is missing, make calsweep runs first.
 # Another RUN may be a `signoff sim` folder, whose missing parts are printed as
-# not run. Garbled input fails.
+# not run. Garbled input fails. COMMIT names the commit that RUN was made
+# from, where it is not the checkout's HEAD (signoff's report records none).
 RUN   ?= build/signoff/arostat
 SWEEP ?= build/calsweep
+COMMIT ?=
 .PHONY: datasheet_test
 datasheet:
 	@command -v gnuplot > /dev/null || { echo "make $@: gnuplot is missing (Debian's gnuplot-nox, which .ci/run installs)" >&2; exit 1; }
@@ -185,7 +187,7 @@ datasheet:
 	@if [ ! -d $(SWEEP)/spec/calsweep ] && [ "$(SWEEP)" = build/calsweep ]; then \
 	  $(MAKE) calsweep || { echo "make $@: make calsweep failed" >&2; exit 1; }; \
 	fi
-	tclsh doc/datasheet.tcl --run $(RUN) --sweep $(SWEEP) --out doc
+	tclsh doc/datasheet.tcl --run $(RUN) --sweep $(SWEEP) --out doc --commit "$(COMMIT)"
 datasheet_test:
 	tclsh tests/datasheet_test.tcl
 

@@ -599,14 +599,14 @@ proc data_write {path header blocks} {
 # is an error, and then nothing reaches the output folder
 
 proc usage {} {
-    fail "usage: tclsh doc/datasheet.tcl \[--run DIR\] \[--sweep DIR\] \[--out DIR\] \[--work DIR\] \[--config FILE\] \[--pending FILE\]"
+    fail "usage: tclsh doc/datasheet.tcl \[--run DIR\] \[--sweep DIR\] \[--out DIR\] \[--work DIR\] \[--config FILE\] \[--pending FILE\] \[--commit HASH\]"
 }
 
 proc main {argv} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     set settings [dict create --run build/signoff/arostat --sweep build/calsweep --out doc --work build/datasheet \
-                      --config signoff/arostat.toml --pending signoff/pending]
+                      --config signoff/arostat.toml --pending signoff/pending --commit ""]
     if {[llength $argv] % 2} {usage}
     foreach {key value} $argv {
         if {![dict exists $settings $key]} {usage}
@@ -634,7 +634,14 @@ proc main {argv} {
     set values [values_read $run/spec/values.csv]
     set statuses [statuses_match [table_read $run/spec/table.md] $specs $run/spec/table.md]
     set pending [pending_read [dict get $settings --pending]]
-    set commit [string trim [exec git rev-parse --short HEAD]]
+    # the run's commit: --commit where the run was made from another commit
+    # than the checkout's, else the checkout's HEAD
+    set commit [dict get $settings --commit]
+    if {$commit eq ""} {
+        set commit [string trim [exec git rev-parse --short HEAD]]
+    } elseif {![regexp {^[0-9a-f]{7,40}$} $commit]} {
+        fail "--commit $commit is no commit hash"
+    }
     set ::report_items [dict create]
     if {[file exists $run/report.json]} {
         set report [read_file $run/report.json report]

@@ -198,6 +198,16 @@ check settled_pin [expr {$status == 0 && [string match "*| done | output | * up 
 check settled_table [string match "*| tt | 805 | 127 | 0.70 |*" $sheet]
 check settled_held [string match "*but the OTA's own offset can still move after calibration, by up to 0.30 mV over 2 seeds between -40 and 85 C (bench drift at tt;*" $sheet]
 
+# the run's commit, where it is not the checkout's: named in the text; a word
+# that is no hash fails
+set base $out_dir/settled
+set status [catch {exec tclsh doc/datasheet.tcl --run $base/run --sweep $base/sweep --out $base/commit_out \
+    --work $base/commit_work --config $cases/datasheet_config.toml --pending $cases/datasheet_pending --commit abc1234 2>@1} message]
+check commit_named [expr {$status == 0 && [string match "*signoff sim runs of commit abc1234 in*" [text_of $base/commit_out/datasheet.md]]}] $message
+set status [catch {exec tclsh doc/datasheet.tcl --run $base/run --sweep $base/sweep --out $base/nohash_out \
+    --work $base/nohash_work --config $cases/datasheet_config.toml --pending $cases/datasheet_pending --commit main 2>@1} message]
+check commit_no_hash [expr {$status != 0 && [string match "*no commit hash*" $message] && ![file exists $base/nohash_out/datasheet.md]}] $message
+
 lassign [generate report {file copy $cases/datasheet_report.json $base/run/report.json}] status message base
 set sheet [text_of $base/out/datasheet.md]
 check report_verdict [expr {$status == 0 && [string match "*verdict SIGNOFF OPEN*" $sheet]

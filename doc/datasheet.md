@@ -78,7 +78,7 @@ The controller `arostat_ctrl` (rtl/arostat_ctrl.sv, 1.2 V standard cells):
 | cc_on | output | compensation connected |
 | fol_on | output | follower enabled |
 | strobe | output | comparator evaluates |
-| done | output | code held and loop closed, not the sensor settled: the sensor voltage comes within 0.5 mV of vref up to 1.04 ms after done (1 kOhm with 10 pF of lead, bench regulate, the worst of 14 regulate runs, at ss_cold; signoff run, commit fde39fa) |
+| done | output | code held and loop closed, not the sensor settled: the sensor voltage comes within 0.5 mV of vref up to 1.04 ms after done (1 kOhm with 10 pF of lead, bench regulate, the worst of 14 regulate runs, at ss_cold; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic) |
 
 ## Operating conditions
 
@@ -279,12 +279,12 @@ Clocks below are of the 100 kHz clock, counted from that edge.
 | settle | OTA open loop with its inputs tied, follower gate held low | 2 |
 | search | per bit, MSB first: trial bit set, W = 8 clocks of settling, one clock of strobe; the bit is kept when cmp is 1 | 8 x (W + 1) = 72 |
 | restore | th to its run side, then tie 0, cc_on 1 and fol_on 1, one clock apart | 4 |
-| run | done 1, code held, loop closed; the sensor then settles: the sensor voltage comes within 0.5 mV of vref up to 1.04 ms after done (1 kOhm with 10 pF of lead, bench regulate, the worst of 14 regulate runs, at ss_cold; signoff run, commit fde39fa) | until en or vdd_ok falls |
+| run | done 1, code held, loop closed; the sensor then settles: the sensor voltage comes within 0.5 mV of vref up to 1.04 ms after done (1 kOhm with 10 pF of lead, bench regulate, the worst of 14 regulate runs, at ss_cold; signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic) | until en or vdd_ok falls |
 
 Done rises 78 clocks after the start (780 us at 100 kHz), against the limit of 100 clocks (1 ms).
 With ovr high the search is skipped, ovr_code is held with th on its run side, and done rises after 4 clocks.
 
-Enable to done, and done to the sensor within 0.5 mV of vref, in the whole regulator with its controller (bench regulate, signoff run, commit fde39fa; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the 78; the wait is read from each run's regulate_wave.txt, 1 us steps, until the sensor stays within 0.5 mV to the end of the 1 kOhm step):
+Enable to done, and done to the sensor within 0.5 mV of vref, in the whole regulator with its controller (bench regulate, signoff run, commit fde39fa; transistors, the core extracted and the other blocks schematic; en rises 200 us into the run, and the synchronisers add about 2.5 clocks to the 78; the wait is read from each run's regulate_wave.txt, 1 us steps, until the sensor stays within 0.5 mV to the end of the 1 kOhm step):
 
 | run | cal_us (us) | code | done to within 0.5 mV (ms) |
 |---|---|---|---|
