@@ -212,7 +212,7 @@ outside CI, recorded in doc/design-notes.md.
 | `make calsweep` | the model's 2,000-offset sweep at tt, ss_hot and ss_cold (build/calsweep/spec/calsweep/CORNER/sweep.txt) |
 | `make logic`, `make reset` | the controller's bench around the model and its reset test, in Icarus |
 | `make flow` | the controller through ORFS and the flow bench (build/flow) |
-| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run and the sweep; needs gnuplot (Debian's gnuplot-nox, which .ci/run installs) |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run and the sweep (COMMIT=HASH names the commit the run was made from, where it is not HEAD); needs gnuplot (Debian's gnuplot-nox, which .ci/run installs) |
 | `make model_test`, `make logic_test`, `make flow_test` | the tests of the Tcl measurements of the model, controller and flow benches |
 
 ## Tools
